@@ -1,0 +1,45 @@
+# managedgainsar: make size | sim | calib | gds | model | long | test
+# CORNER is a specification corner (tt ss_cold ss_hot ff_cold ff_hot) or a process (tt ss ff),
+# VDD and TEMP override its supply and temperature.
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export CORNER VDD TEMP
+
+.PHONY: size sim calib ctrl gds model long test lint clean
+
+size:                       ## gm/ID, gain, fT, delay and switch tables in size/
+	$(PYTHON) size/sweep.py
+
+sim:                        ## the whole converter on transistors, 64 conversions, d_cosim controller
+	$(PYTHON) benches/adc.py
+
+calib:                      ## k at all 16 trim codes on transistors (the search is not built yet)
+	$(PYTHON) benches/calib.py
+
+ctrl:                       ## the controller's RTL bench under Verilator
+	bash benches/ctrl/run.sh
+
+lint:                       ## the controller through Verilator's lint and Yosys (read_slang)
+	verilator --lint-only -Wall rtl/mgs_ctrl.sv
+	verilator --lint-only -Wall --top-module mgs_ctrl_cosim rtl/mgs_ctrl.sv rtl/mgs_ctrl_cosim.sv
+	yosys -q -p "read_slang rtl/mgs_ctrl.sv; synth -top mgs_ctrl; stat"
+
+gds:
+	@echo "make gds: not built yet (the drawn core is on signoff/pending: drawn_core)"; exit 1
+
+model:
+	@echo "make model: not built yet (the Python model is on signoff/pending: model)"; exit 1
+
+long:
+	@echo "make long: not built yet (spectra and 200-seed records are on signoff/pending: long_runs)"; exit 1
+
+# The sign-off: every signoff configuration, then the pending list. Only a last line of
+# SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.
+test:
+	bash tools/test.sh $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""adc bench (also `make sim CORNER= VDD= TEMP=`): the whole converter on transistors for 64
+conversions, the controller rtl/mgs_ctrl.sv in ngspice's d_cosim under Verilator.
+
+Input: a DC differential input that lies between two codes (ideal code 140.3: a plain SAR reads
+140 every time, 0.3 LSB low; with the EF loop working the mean code follows the input), with the
+input common mode 20 mV above vcm [O-1]. The trim code is the reset code 8 (the search is not
+built yet); the EF loop's DC error is (1 - k) times the mean quantisation error, so the figure
+holds for any k in the trim range.
+
+Prints (name = number):
+  power_uw    mean power from vdd, vrefp and vrefn over conversions 8..63 (the specification's
+              power row: analog blocks, CDAC drivers, reference charge; the controller is in
+              d_cosim and draws nothing here: its power comes from the flow)
+  pcm_uw      the same for the bench's vcm source (printed, not in the row)
+  dc_err_lsb  |mean code of conversions 8..63 - ideal code|
+  cm_mv       largest |top-plate common mode - vcm| at the end of conversions 5..63, mV
+  codes_seen  how many different codes conversions 8..63 took (1 means no shaping)
+Writes adc_codes.csv (frame, code, dout_valid, top-plate common mode) in its work folder.
+"""
+import os
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from mgs import ROOT, Setup, fail, values  # noqa: E402
+
+N_FRAMES = 65                 # frame 0 (a clear-all frame after reset) and conversions 1..64
+T0 = 34.375e-9                # c0 of frame 0: third rising clock edge after rst_n rises at 20 ns
+TF = 100e-9
+CODE_IN = 140.3               # ideal code of the DC input
+CM_OFF = 0.020                # input common mode above vcm, V
+TRIM = 8
+
+
+def build_cosim(workdir):
+    out = os.path.join(workdir, "cosim")
+    r = subprocess.run(["bash", "benches/ctrl/build_cosim.sh", out], cwd=ROOT,
+                       capture_output=True, text=True, timeout=900)
+    if r.returncode != 0:
+        fail("adc: the controller's d_cosim library did not build:\n" + r.stdout + r.stderr)
+    so = os.path.join(out, "mgs_ctrl_cosim.so")
+    inc = open(os.path.join(ROOT, "benches", "lib", "ctrl_xspice.inc")).read()
+    path = os.path.join(workdir, "ctrl_xspice.inc")
+    with open(path, "w") as fh:
+        fh.write(inc.replace("MGS_CTRL_SO", so))
+    return path
+
+
+def main():
+    s = Setup("adc")
+    inc = build_cosim(s.workdir)
+    p = s.params
+    lsb = 2 * (p["vrefp"] - p["vrefn"]) / 256
+    vd = (CODE_IN - 128) * lsb
+    vic = p["vcm"] + CM_OFF
+    tc = [(TRIM >> b) & 1 for b in (3, 2, 1, 0)]
+    t_end = T0 + N_FRAMES * TF
+    meas = []
+    for k in range(N_FRAMES):
+        t_code = T0 + k * TF + 9 * 6.25e-9 + 3e-9       # 3 ns after dout updates (posedge c9)
+        t_cm = T0 + k * TF + 9 * 6.25e-9 - 0.2e-9        # end of the bit cycles, shares closed
+        meas += [f"meas tran k{k}_code find v(dcode) at={t_code:.5e}",
+                 f"meas tran k{k}_valid find v(dout_valid) at={t_code:.5e}",
+                 f"meas tran k{k}_cm find vcmtop at={t_cm:.5e}",
+                 f"echo FROW {k} $&k{k}_code $&k{k}_valid $&k{k}_cm"]
+    ta, tb = T0 + 8 * TF, T0 + 64 * TF
+    deck = s.preamble("adc: the converter on transistors, controller in d_cosim", core=True) + f"""
+.include {inc}
+Vvdd vdd 0 {s.vdd}
+Vvrefp vrefp 0 {p['vrefp']}
+Vvrefn vrefn 0 {p['vrefn']}
+Vvcm vcm 0 {p['vcm']}
+Vinp vinp 0 {vic + vd / 2:.6f}
+Vinn vinn 0 {vic - vd / 2:.6f}
+Vclk clk 0 pulse(0 {s.vdd} 3.125n 20p 20p 3.105n 6.25n)
+Vrst rst_n 0 pwl(0 0 20n 0 20.02n {s.vdd})
+Vcal cal_start 0 0
+Vtc3 tc_code3 0 {tc[0] * s.vdd}
+Vtc2 tc_code2 0 {tc[1] * s.vdd}
+Vtc1 tc_code1 0 {tc[2] * s.vdd}
+Vtc0 tc_code0 0 {tc[3] * s.vdd}
+XCTRL clk rst_n cal_start cmp_p cmp_n tc_code3 tc_code2 tc_code1 tc_code0
++ smp rst_top cmp_clk b7 b6 b5 b4 b3 b2 b1 b0 cal s3 s2 s1 s0 f1 f0 clr
++ chg2 chg1 chg0 sa2 sa1 sa0 sb2 sb1 sb0 sc2 sc1 sc0 amp_rst amp_en
++ tc14 tc13 tc12 tc11 tc10 tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid cal_done cal_err
++ mgs_ctrl_xspice
+* the step array's four lines map to s1p s1n s2p s2n as s0 s1 s2 s3 (all 0 until the search)
+XCORE vdd 0 vrefp vrefn vcm vinp vinn smp rst_top cmp_clk
++ b7 b6 b5 b4 b3 b2 b1 b0 s0 s1 s2 s3 f1 f0
++ clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 amp_rst amp_en
++ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tc12 tc13 tc14 cmp_p cmp_n mgs_core
+* the controller's inputs and wiring on the comparator outputs
+Ccp cmp_p 0 5f
+Ccn cmp_n 0 5f
+Bdout dcode 0 v = (128*v(dout7) + 64*v(dout6) + 32*v(dout5) + 16*v(dout4) + 8*v(dout3)
++ + 4*v(dout2) + 2*v(dout1) + v(dout0)) / {s.vdd}
+Rdc dcode 0 1meg
+.control
+set num_threads=1
+save dcode dout_valid xcore.topp xcore.topn i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) vdd vrefp vrefn vcm
+tran 0.1n {t_end:.5e} 0 1n
+let vcmtop = (v(xcore.topp) + v(xcore.topn)) / 2 - {p['vcm']}
+let pwr = -(v(vdd) * i(vvdd) + v(vrefp) * i(vvrefp) + v(vrefn) * i(vvrefn))
+let pcm = -(v(vcm) * i(vvcm))
+meas tran pavg avg pwr from={ta:.5e} to={tb:.5e}
+meas tran pcmavg avg pcm from={ta:.5e} to={tb:.5e}
+echo PROW $&pavg $&pcmavg
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    t0 = time.time()
+    out = s.run(deck, "adc", timeout=7200)
+    rows = {int(r[0]): r[1:] for r in values(out, "FROW")}
+    prow = values(out, "PROW")
+    if len(rows) != N_FRAMES or len(prow) != 1:
+        fail(f"adc: read {len(rows)} frames of {N_FRAMES} and {len(prow)} power rows")
+    codes = {k: round(rows[k][0]) for k in rows}
+    valid = {k: rows[k][1] > 0.5 for k in rows}
+    with open(os.path.join(s.workdir, "adc_codes.csv"), "w") as fh:
+        fh.write("# generated by benches/adc.py\nframe,code,dout_valid,top_cm_mv\n")
+        for k in range(N_FRAMES):
+            fh.write(f"{k},{codes[k]},{int(valid[k])},{1e3 * rows[k][2]:.2f}\n")
+    window = range(8, 64)
+    if not all(valid[k] for k in window):
+        fail("adc: dout_valid low inside conversions 8..63")
+    mean = sum(codes[k] for k in window) / len(window)
+    fig = {
+        "power_uw": 1e6 * prow[0][0],
+        "pcm_uw": 1e6 * prow[0][1],
+        "dc_err_lsb": abs(mean - CODE_IN),
+        "cm_mv": max(abs(1e3 * rows[k][2]) for k in range(5, 64)),
+        "codes_seen": len({codes[k] for k in window}),
+    }
+    sys.stderr.write(f"adc: {N_FRAMES} frames in {time.time() - t0:.0f} s at {s.corner}; "
+                     f"mean code {mean:.3f}\n")
+    for name, v in fig.items():
+        print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+# managedgainsar
+
+A 10 MS/s second-order error-feedback (EF) noise-shaping SAR ADC for one I/Q baseband channel of
+a low-IF radio receiver, at transistor level on SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C):
+an 8-bit binary CDAC with bottom-plate sampling, a StrongARM comparator, a closed-loop dynamic
+residue amplifier with a 4-bit (15-unit thermometer) gain trim, and switched residue capacitors
+that feed back H_EF = 2 - z^-1 by charge sharing onto the CDAC's top plates, so that
+NTF = (1 - z^-1)^2 when the in-band EF coefficient k = G*Cef/Ctot is 1. Its target is an SNDR of
+at least 62 dB in a 625 kHz band (OSR 8) for 1.6 Vpp differential full scale. The conversion
+controller is synthesisable SystemVerilog.
+
+This is the first cut (issue 2): every block exists as transistors and converts at the typical
+corner; the trim search, the Python model, the drawn core, the controller's flow and the second
+channel are still to come (signoff/pending lists them).
+
+## Block diagram
+
+```
+          mgs_bootsw (x2) vgp/vgn                            cmp_p/cmp_n
+ vinp ──► [boosted gate] ──┐                 ┌──► mgs_comp ──────────────┐
+ vinn ──►                  ▼                 │   (StrongARM)             ▼
+          mgs_cdac: 8b binary, 256 Cu/side ──┤ topp/topn          mgs_ctrl (rtl/, 160 MHz)
+          + step array Cs (2 x 20 Cu),       │                    frame, SAR register,
+          fine units f1, f2, top -> vcm      │                    EF slots ──► dout[7:0]
+                                             ├──► mgs_resamp ──► ampp/ampn
+                                             │    Cin 96+15 trim Cu, Cf 10 Cu, │
+                                             │    telescopic, SC CMFB          ▼
+                                             └─── mgs_efcaps: 3 slots x {2Cef, Cef} x 2 sides,
+                                                  Cef = 62 Cu; 2Cef*r(n-1) straight,
+                                                  Cef*r(n-2) crossed
+```
+
+Unit capacitor Cu = cap_mim_m3_1, 1 x 1 um (2.645 fF); every capacitor that sets k is an
+integer array of Cu.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their lvt devices (gm/ID, gm/gds, fT against VGS and L), an inverter FO4 table and a switch on-resistance table, written to size/*.csv |
+| `make sim CORNER=tt` (`VDD=`, `TEMP=`) | the whole converter on transistors for 64 conversions, the controller in ngspice's d_cosim under Verilator (benches/adc.py): power, DC error, top-plate common mode |
+| `make calib CORNER=ff TEMP=85` | k at all 16 trim codes on transistors (benches/calib.py); the trim search is not built yet |
+| `make ctrl` | the controller's RTL bench under Verilator |
+| `make lint` | the controller through Verilator's lint and Yosys (read_slang, synth) |
+| `make gds`, `make model`, `make long` | not built yet: they say so and exit non-zero |
+| `make test` | the sign-off: every signoff configuration, then the pending list |
+
+`make test` is the test command (`.ci/run` installs what it needs and calls it).
+
+## Sign-off
+
+The project needs the `signoff` command (on the machine's PATH; `signoff help`). `make test`
+runs `signoff run signoff/managedgainsar.toml`, which simulates every bench at every corner of
+the specification and judges the specification's locked rows (signoff/managedgainsar.limits.toml,
+an equal copy of the locked file) and the project's own rows. Only a last line of
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending, the one list of what is not met (with its best figure) or not built yet.
+
+## Layout of the repository
+
+`spice/` the blocks, one subcircuit a file · `rtl/` the controller · `benches/` decks and bench
+scripts (`benches/lib/` their shared parts, `benches/ctrl/` the RTL bench and the d_cosim build)
+· `size/` the sweeps and their tables · `signoff/` configuration, locked limits, pending ·
+`tests/faults/` deliberate test bugs that signoff plants · `docs/` notes (failures, decisions,
+runs, wall times) and the review table.
