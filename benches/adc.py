@@ -66,7 +66,10 @@ def main():
                  f"meas tran k{k}_cm find vcmtop at={t_cm:.5e}",
                  f"echo FROW {k} $&k{k}_code $&k{k}_valid $&k{k}_cm"]
     ta, tb = T0 + 8 * TF, T0 + 64 * TF
-    deck = s.preamble("adc: the converter on transistors, controller in d_cosim", core=True) + f"""
+    # reltol 3e-4: the same ten frames at 1e-4 and 3e-4 took the same decisions (every code equal,
+    # power within 0.1 uW) in 62% of the time; 1e-3 changed a decision (docs/notes.md)
+    deck = s.preamble("adc: the converter on transistors, controller in d_cosim", core=True,
+                      reltol="3e-4") + f"""
 .include {inc}
 Vvdd vdd 0 {s.vdd}
 Vvrefp vrefp 0 {p['vrefp']}

@@ -32,6 +32,7 @@ from kmeas import add_group, deck, frame_rows, k_of  # noqa: E402
 def main():
     s = Setup("calib")
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
+    add_group(fr, 0, "lsb")   # a first group, not read: the frames after the reset period
     groups = [(c, "lsb", add_group(fr, c, "lsb")) for c in range(16)]
     groups.append((8, "S", add_group(fr, 8, "S")))
     t0 = time.time()

@@ -6,7 +6,8 @@ Transistors (benches/lib/kmeas.py, one transient): k through the conversion path
 by sa, Cef crossed by sb) -> ef_tran, and through the calibration path (Cef straight by sc, Cef
 crossed by sb, a cleared Cef by sc) -> ef_cal [O-r3].
 Equation: G from the amplifier's own simulation (mgs_resamp writing a slot of mgs_efcaps, its
-inputs stepped by ideal sources through the top-reset switch's resistance, +-1 LSB), Cef and
+inputs stepped by ideal sources through the top-reset switch's resistance, +-1 LSB; G is the
+slot's voltage per residue once chg has opened, so the write switch's charge is in it), Cef and
 Ctot from the netlist's unit capacitors, plus the device capacitance that the netlist's
 transistors put on the top plates and on a Cef unit's node, read from an AC analysis at the
 conversion's operating point -> ef_model.
@@ -87,8 +88,8 @@ set num_threads=1
 tran 0.1n {t_end:.5e} 0 0.5n
 let vs0 = v(xef.xs0.xup1.q) - v(xef.xs0.xun1.q)
 let vs1 = v(xef.xs1.xup1.q) - v(xef.xs1.xun1.q)
-meas tran gslot0 find vs0 at={fg.edge(1, 15) - 0.1e-9:.5e}
-meas tran gslot1 find vs1 at={fg.edge(2, 15) - 0.1e-9:.5e}
+meas tran gslot0 find vs0 at={fg.edge(1, 15) + 2e-9:.5e}
+meas tran gslot1 find vs1 at={fg.edge(2, 15) + 2e-9:.5e}
 echo GROW $&gslot0 $&gslot1
 .endc
 .end

@@ -17,7 +17,8 @@ Delta = k*(R_A - R_B) + off. The kick d is the LSB bit b0 (1 LSB: the residues o
 review issue 4 case 3), or for kind "S" one half of the step array Cs moved from one reference
 to the other (20 LSB, the step the search uses: issue 4 case 1).
 Every voltage is read from the simulation: R = the top-plate difference just before the top
-reset minus after it, Delta = the difference after the share settles minus before it.
+reset minus after it, Delta = the difference after the share settles minus before it; the
+slot's voltage (for the in-place gain G) is read 2 ns after chg opens.
 """
 from mgs import Frames, fail, values, TCLK, THALF  # noqa: F401
 
@@ -53,7 +54,7 @@ def deck(setup, fr, title):
             meas.append(f"meas tran f{m}_{key} find vd at={tt:.5e}")
         w = f["write"]
         if w is not None:
-            meas.append(f"meas tran f{m}_slot find vs{w} at={fr.edge(m, 15) - 0.1e-9:.5e}")
+            meas.append(f"meas tran f{m}_slot find vs{w} at={fr.edge(m, 15) + 2e-9:.5e}")
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst $&f{m}_slot")
         else:
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst 0")

@@ -74,11 +74,11 @@ class Setup:
                         fail(f"{name}: no {path}")
                     fh.write(open(path).read() + "\n")
 
-    def preamble(self, title, core=False):
+    def preamble(self, title, core=False, reltol="1e-4"):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         if core:
             lines.append(f".include {os.path.join(ROOT, 'spice', 'mgs_core.spice')}")
-        lines.append(".option reltol=1e-4")
+        lines.append(f".option reltol={reltol}")
         return "\n".join(lines) + "\n"
 
     def run(self, deck, tag, timeout=3600):

@@ -23,10 +23,10 @@ channel are still to come (signoff/pending lists them).
           + step array Cs (2 x 20 Cu),       │                    frame, SAR register,
           fine units f1, f2, top -> vcm      │                    EF slots ──► dout[7:0]
                                              ├──► mgs_resamp ──► ampp/ampn
-                                             │    Cin 96+15 trim Cu, Cf 10 Cu, │
+                                             │    Cin 95+15 trim Cu, Cf 11 Cu, │
                                              │    telescopic, SC CMFB          ▼
                                              └─── mgs_efcaps: 3 slots x {2Cef, Cef} x 2 sides,
-                                                  Cef = 62 Cu; 2Cef*r(n-1) straight,
+                                                  Cef = 66 Cu; 2Cef*r(n-1) straight,
                                                   Cef*r(n-2) crossed
 ```
 

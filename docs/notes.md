@@ -40,7 +40,39 @@ long runs. Figures name the run that made them (section "Runs").
   Cause: vlnggen takes the output name from the first `*.v` argument. Fix: build_cosim.sh
   renames it to mgs_ctrl_cosim.so.
 
+- **Comparator first cut too noisy.** The W=4 lvt pair with a W=4 tail and no x-node caps
+  decided 3 mV in 0.21 ns at tt, but its estimated noise was about 0.6 mV rms, over the 0.4 mV
+  budget. Cause: the pair ran in strong inversion (gm/ID ~ 7) into about 5 fF, so the
+  integration was short, and the kit's gamma is about 1.8. Fix: a starved W=1 tail, a W=16 pair
+  (gm/ID ~ 17) and a 26.6 fF MIM on each x node: the estimate is 158..283 uV over the corners and
+  the delay 0.95 ns at ss_hot (scratch runs, not a bench: see "Runs").
+- **comp bench aborted at the second clock edge.** With a 2 ps step ceiling every corner stopped
+  at 7.25 ns with "timestep too small"; the same with a PWL clock, DC inputs and gear. Cause: a
+  step-size/breakpoint artefact in ngspice. Fix: a 2.5 ps ceiling; the results agree within
+  0.1 ps for ceilings from 1 to 5 ps. The deck prints no figure when a measure is missing.
+- **meas output looked like figures.** `meas` in `.control` prints `name = value` lines, which
+  signoff reads as figures. Fix: the comp deck sends each meas to /dev/null and prints its
+  figures itself; the command benches keep ngspice's output in their own logs.
+- **Runs outside signoff picked other model bins.** Plain ngspice without `set ngbehavior=hsa`
+  takes other bins for multi-finger devices (delays 5 ps off, noise about 10% off). Fix: the
+  make targets and size/sweep.py write the start-up file that signoff writes for its runs
+  (ngbehavior=hsa, ng_nomodcheck, num_threads=1) into their run folders.
+
+- **The whole-converter bench took 39 s a conversion.** Ten frames of the converter with the
+  controller in d_cosim ran 390 s at reltol 1e-4 (about 730 BSIM4 devices, ~8 Newton
+  iterations a time point around every edge), so 65 frames would take 42 minutes, against a
+  CI budget of 45 for everything [B-4]. Cause: the tolerance, not the step ceiling. Fix: the
+  adc deck runs at reltol 3e-4: the same ten frames took the same decision in every bit cycle
+  (every code equal), the same power within 0.1 uW and the same top-plate common mode within
+  0.02 mV, in 240 s; at 1e-3 (212 s) one near-threshold decision came out the other way, so
+  1e-3 was not taken. The k benches (calib, efcoef), where a ratio of two small steps is read,
+  stay at 1e-4.
+
 ## Decisions that change the plan
+
+- **The comparator's outputs return to zero** (both low while clk is low); the plan's output SR
+  latch is left out, so that "both low" at the controller's read is an unresolved decision,
+  which the controller counts (architecture section 3).
 
 - **mgs_cdac has no `cal` port.** Calibration mode is the controller holding smp low (no
   sampling, drivers on) while b holds the mid code during the top reset; the CDAC needs no port
