@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 from mgs import Setup, fail, values  # noqa: E402
 
 # subcircuits whose capacitors set k (mgs_resamp: those on its top-plate, input or output nets)
-K_CELLS = ("mgs_cdac", "mgs_efcaps_unit", "mgs_resamp")
+K_CELLS = ("mgs_cdac", "mgs_efcaps_unit", "mgs_resamp", "mgs_resamp_trim")
 RESAMP_NETS = ("topp", "topn", "outp", "outn")
 
 

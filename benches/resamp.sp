@@ -7,9 +7,10 @@
 *   t = 57.5    c15 rise  chg opens
 *   t = 60.625  c15 fall  rst = 1, amp = 0
 * The top plates hold vcm +- r/2 (+ c, a common-mode part) from 80 ns until the next c10 rise.
-* Slot load: 3*Cef = 198 Cu per side to vcm behind 500 ohm (the slot switch chg, a transmission
-* gate of a few hundred ohms, taken as 500 ohm); before each c10 rise it is reloaded to the old
-* value vcm +- old (differential 2*old) through an ideal switch.
+* Slot load: 3*Cef = 198 Cu (Cef = 66 Cu) per side to vcm behind 1 kohm (the write switches chg of
+* spice/mgs_efcaps.spice, three 3 um lvt transmission gates in parallel, at tt; as in
+* resamp_noise); before each c10 rise it is reloaded to the old value vcm +- old (differential
+* 2*old) through a switch.
 * Figures come from the last frame (frames 1 and 2 bring the bias lines to their periodic state).
 *
 * a0_db, a_swing_db: open-loop differential gain of the core, A = (outp - outn)/(xp - xn), from
@@ -56,9 +57,9 @@ xr vdd 0 vcm topp topn outp outn rst amp hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 m
 * slot load and its switch (chg: closed from c10 rise to c15 rise; closed at DC)
 Vchg chg 0 dc 1 pwl(0 0 26.25n 0 26.35n 1 57.5n 1 57.6n 0 126.25n 0 126.35n 1 157.5n 1 157.6n 0
 + 226.25n 0 226.35n 1 {tc1} 1 {tc1e} 0)
-* the switches are conductances 2 mS * v(chg) (500 ohm closed), smooth for the time step control
-Bsp outp slp i={(v(outp) - v(slp))*(2m*v(chg) + 1e-12)}
-Bsn outn sln i={(v(outn) - v(sln))*(2m*v(chg) + 1e-12)}
+* the switches are conductances 1 mS * v(chg) (1 kohm closed), smooth for the time step control
+Bsp outp slp i={(v(outp) - v(slp))*(1m*v(chg) + 1e-12)}
+Bsn outn sln i={(v(outn) - v(sln))*(1m*v(chg) + 1e-12)}
 xclp slp vcm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=198
 xcln sln vcm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=198
 * slot reload to the old value (closed from 70 ns of one frame to 25.75 ns of the next; open at DC)

@@ -1,19 +1,22 @@
 * mgs_resamp: closed-loop dynamic residue amplifier (architecture sections 2-4; review B-1, O-1, B-5, L-5)
 *
-* (outp - outn) = +G (topp - topn), G = Cin_active/Cf / (1 + 1/(beta A)), Cin_active = F + code units,
-* code = number of tcK at 1 (thermometer). F = 95, Cf = 11: G ~ 9.4 at mid trim.
+* (outp - outn) = +G (topp - topn), G = Cin_active/Cf / (1 + 1/(beta A)), Cin_active = F + code
+* units, code = number of tcK at 1 (thermometer). F = 95, Cf = 11: G ~ 9.2 at mid trim (A ~ 62 dB).
 *
-* rst = 1 (conversion): the inputs xp/xn sit at vr, the outputs at vcm (so Cf holds vcm - vr, which
-*          is how Cf is shorted here), the CMFB node cmc at vbn (the CMFB caps store vcm - vbn).
-* amp = 1 (c9 rise to c15 fall): the core's current flows. It is switched by series devices (msn at
-*          the tail, mspp/mspn under the loads), so no bias gate is charged at the amp edges.
-* Sign: topp drives xp through Cin; xp is the gate whose drain side is outp, and Cf goes from outp to
-*          xp, so a top-plate step of -r (the top reset) moves outp by +G r.
-* Units: every device that the replica copies is built of units carrying IU (~2 uA at tt, set by the
-*          reference); the replica branch is one unit of each, so it sits at the core's own currents
-*          and voltages and gives the load gate voltage vbp that balances the tail.
-* Capacitors: every one is cap_mim_m3_1 1 x 1 um (Cu = 2.645 fF), bottom plate c1 on the node that
-*          is driven (top plate net, output), top plate c0 on the amplifier input side.
+* rst = 1 (conversion): the inputs xp/xn sit at vr, the outputs at vcm (so Cf holds vcm - vr: this is
+*          how Cf is shorted here), the CMFB node cmc at vbn (the CMFB caps store vcm - vbn).
+* amp = 1 (c9 rise to c15 fall): the core's current flows. Series devices switch it (msn under the
+*          tail, mspp/mspn under the loads), so no bias gate is charged or discharged at the edges.
+* Sign: topp drives xp through Cin; xp's input device drains (through its cascode) into outp, and Cf
+*          goes from outp to xp, so a top-plate step of -r (the top reset) moves outp by +G r.
+* Units: the devices that the replica copies are built of units (m=) carrying IU ~ 1.5 uA at tt, set
+*          by the reference: tail 0.5/0.5 lvt (2 a side), input 0.8/0.18 lvt, pmos cascode and load
+*          1.5/0.5. The replica branch is one of each, at the core's own currents and voltages.
+* Capacitors: cap_mim_m3_1 1 x 1 um units (Cu = 2.645 fF) wherever a ratio counts, bottom plate c1
+*          on the driven, low-impedance node (top-plate net, output, amp/ampb), top plate c0 on the
+*          amplifier side, so the bottom plate's parasitic stays off xp and cmc.
+* Operating point at tt (amplifying): 123 uA a side (246 uA core), static bias 8.7 uA; average
+*          power 210 uW over a 100 ns frame with amp on for 40.6 ns (benches/resamp.sp).
 
 .subckt mgs_resamp_inv vdd vss a y
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -36,9 +39,11 @@ xsbn tn tcb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 + tc10 tc11 tc12 tc13 tc14
 
 * ---- control: local inverters for the complements (static CMOS) ---------------------------------
+* rstb drives the pmos halves of the four reset gates (~30 fF)
+
 xirstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xirstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ampb drives the pmos series switches (2 x 50 um) and a kick-compensation cap
+* ampb drives the pmos series switches (2 x 60 um, ~0.2 pF) and two kick-compensation caps
 xiampp ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xiampn ampb amp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xiv0 vdd vss tc0 tcb0 mgs_resamp_inv
@@ -82,91 +87,116 @@ xt12 vss vcm topp topn xp xn tc12 tcb12 mgs_resamp_trim
 xt13 vss vcm topp topn xp xn tc13 tcb13 mgs_resamp_trim
 xt14 vss vcm topp topn xp xn tc14 tcb14 mgs_resamp_trim
 
-* ---- reset switches: lvt transmission gates (they sit near vcm; O-r4) ---------------------------
-* input reset to vr: xp carries ~0.4 pF; 3 um + 3 um lvt is ~17/3 kohm at ss_cold
-* (size/switch.csv, tg_lvt 17 kohm*um at 0.9 V), so a CDAC step at c8 fall has settled by c9 fall.
+* ---- reset switches: lvt transmission gates (they sit near vcm and vr; O-r4) ----------------------
+* input reset to vr: xp carries ~0.45 pF; 3 um + 3 um lvt is ~6 kohm at ss_cold (size/switch.csv,
+* tg_lvt 17 kohm*um at 0.9 V): tau ~ 2.6 ns, so a CDAC step at c8 fall has settled (e^-2.4 of a
+* 2 mV LSB kick, and the kicks are differential) by c9 fall.
 xsinpn xp rst vr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsinpp xp rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsinnn xn rst vr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsinnp xn rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* output reset to vcm: with xp at vr this discharges Cf to its reset charge; it also carries the
-* core's small current mismatch while amp = 1 and rst = 1 (c9 rise to c9 fall).
+* output reset to vcm: with xp at vr this puts Cf back to its reset charge; while amp = 1 and rst = 1
+* (c9 rise to c9 fall) it also holds the outputs against the core's small current mismatch
+* (a few uA, replica-matched), 4 kohm at ss_cold.
 xsoppn outp rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsoppp outp rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsonnn outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsonnp outn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- core: nmos-input telescopic cascode, 64 units a side -----------------------------------------
-* tail: 2*64 lvt units 0.5/0.5; its gate cmc is the CMFB node.
-xmt tl cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=128 ad=0.075 as=0.075 pd=0.6 ps=0.6
-* series switch: cuts the current while amp = 0, ~10 mV drop
+* ---- core: nmos-input telescopic cascode, 80 units a side (123 uA a side at tt) -------------------
+* tail: 160 lvt units 0.5/0.5, gm/ID ~ 14 at 3 uA/um (size/mos_nfet_01v8_lvt.csv, L = 0.5), ~0.12 V
+* saturation against the ~0.19 V the reference gives it; its gate cmc is the CMFB node.
+xmt tl cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=160 ad=0.075 as=0.075 pd=0.6 ps=0.6
+* series switch: cuts the current while amp = 0; 4 mV drop at tt
 xmsn cs amp tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=0.75 as=0.75 pd=5.6 ps=5.6
-* input pair: lvt, units 1/0.18 (gm/ID ~ 19 at ~2 uA/um, size/mos_nfet_01v8_lvt.csv); L = 0.18
-* rather than 0.15 for gds (A), rather than 0.25 for Cgs (beta). Input common mode vr (~0.85 V)
-* is made by the reference so that the tail keeps ~0.2 V at every corner.
-xmip dp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 m=64 ad=0.15 as=0.15 pd=0.8 ps=0.8
-xmin dn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 m=64 ad=0.15 as=0.15 pd=0.8 ps=0.8
-* nmos cascodes: regular nfet L = 0.5 (gm/gds ~ 120, size/mos_nfet_01v8.csv); gate vcn ~ vr + 0.3
-xmcp outp vcn dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=6 ad=0.75 as=0.75 pd=5.6 ps=5.6
-xmcn outn vcn dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=6 ad=0.75 as=0.75 pd=5.6 ps=5.6
-* pmos cascodes: units 1/0.5 (replicated), gate vcp
-xmpcp outp vcp wp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=64 ad=0.15 as=0.15 pd=0.8 ps=0.8
-xmpcn outn vcp wn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=64 ad=0.15 as=0.15 pd=0.8 ps=0.8
-* pmos series switches between load and cascode (~15 mV drop)
+* input pair: lvt (the input common mode vr ~ 0.86 V must leave ~0.2 V to the tail), units 0.8/0.18:
+* gm/ID ~ 21 at 1.9 uA/um (size/mos_nfet_01v8_lvt.csv, L = 0.15 and 0.25), gm = 2.5 mS, Cgg 49 fF.
+* L = 0.18, not 0.15, for gds (A: 0.15 loses ~4 dB); not 0.25, whose Cgs costs beta (tau +11%).
+* W: 0.8 um units beat 0.5 (gm/ID) and 1.0 or 1.5 (Cgs on xp) for settling at ss_hot.
+xmip dp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
+xmin dn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
+* nmos cascodes: regular nfet units 0.5/0.5, gm/ID ~ 14 (size/mos_nfet_01v8.csv, L = 0.5, gm/gds
+* ~ 90 at the operating point); gate vcn from the wide-swing bias below.
+xmcp outp vcn dp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
+xmcn outn vcn dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
+* pmos cascodes: pfet units 1.5/0.5, gm/ID ~ 13 (size/mos_pfet_01v8.csv, L = 0.5), 0.13 V of
+* saturation: at 1.7 V the stack must fit load + switch + cascode under an output of 1.14 V.
+xmpcp outp vcp wp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmpcn outn vcp wn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+* pmos series switches between load and cascode (8 mV drop at tt)
 xmspp wp ampb lp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
 xmspn wn ampb ln vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
-* pmos loads: units 0.75/0.5 (B-1: L >= 0.5); L = 0.5 rather than 1 keeps the gate area (and the
-* kick on vbp when they leave triode at amp rise) a quarter of the L = 1 version, for ~13% of A.
-xmplp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 m=64 ad=0.11 as=0.11 pd=0.7 ps=0.7
-xmpln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 m=64 ad=0.11 as=0.11 pd=0.7 ps=0.7
+* pmos loads: the same units as the cascodes, 1.5/0.5 (B-1: L >= 0.5), gm/ID ~ 12. L = 0.5 rather
+* than 1 keeps the gate area (and the charge kicked onto vbp when they leave triode at amp rise) a
+* quarter of the L = 1 version; the lost output resistance costs ~1 dB of A.
+xmplp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmpln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
 
 * ---- switched-capacitor CMFB on the tail ---------------------------------------------------------
-* Cc = 16 Cu from each output to cmc; it stores vcm - vbn while rst = 1, then moves the tail gate by
-* k = 2 Cc/(2 Cc + C(cmc)) ~ 0.3 of the output common-mode change.
-xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
-xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+* Cc = 14 Cu from each output to cmc: it stores vcm - vbn while rst = 1, then moves the tail gate by
+* k = 2 Cc/(2 Cc + C(cmc)) ~ 0.2 of the output common-mode change. With the replica bias the loop
+* starts balanced, so the output common mode stays within 26 mV of vcm at every corner.
+xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
+xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xscm cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
-* kick compensation: at amp rise the tail and the loads leave triode (Vds = 0 while off) and lose part
-* of their channel charge: cmc is kicked up, vbp down. MIM caps from ampb (falling) and amp (rising)
-* return the charge (sized at tt; the rest over corners is a few mV).
-xkcm cmc ampb sky130_fd_pr__cap_mim_m3_1 w=2.6 l=1
-xkbp vbp amp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=1
+* kick compensation: while amp = 0 the tail and the loads sit in triode with Vds = 0 and the cascodes
+* are cut off; at amp rise the tail and loads lose part of their channel charge (cmc kicked up ~2 mV,
+* vbp down ~15 mV at tt), the cascodes' channels form (vcp up ~80 mV, vcn down ~26 mV) and the input
+* pair turning on pulls vr down ~25 mV. MIM caps from amp (rising) and ampb (falling) return the
+* charge, sized at tt: the rest over corners is under ~13 mV on vcp and ~10 mV elsewhere, against
+* line time constants of ~100 ns that would otherwise drift the gain through the settling window.
+xkcm cmc ampb sky130_fd_pr__cap_mim_m3_1 w=3.7 l=1
+xkbp vbp amp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=1
+xkcp vcp ampb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xkcn vcn amp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xkvr vr amp sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 
-* ---- static bias (always on) ---------------------------------------------------------------------
-* The bias stays on so that no line has to come up within the 3 ns between amp rise and rst fall;
-* the cost is ~5 IU of static current. Lines carry MOS decoupling against the amp-edge kicks.
-* Reference: beta multiplier of tail units (K = 4, Rb under the K side). Rb is n+ diffusion
-* (120 ohm/sq, +1.4e-3/K): the multiplier's T/Rb then rises only ~13% from -40 C to 85 C, instead
-* of ~40% with poly, which keeps the core's current up at ss_cold where the caps are 31% high.
+* ---- static bias (always on: 8.7 uA, 16 uW at tt) ------------------------------------------------
+* Kept on so that no line has to come up in the 3.1 ns between amp rise and rst fall; the lines
+* carry MOS decoupling against the amp-edge kicks. Core current over corners (tt = 246 uA):
+* ss_cold -15%, ss_hot +7%, ff_cold -10%, ff_hot +10%; static 7.7 (ss_cold) to 9.8 uA (ff_hot).
+* Reference: beta multiplier of tail units (K = 4) with Rb (n+ diffusion, ~45 kohm) under the K
+* side: IU ~ Vt ln(K)/Rb. Rb in n+ diffusion (120 ohm/sq, +1.4e-3/K, +-10%) rather than poly: the
+* multiplier's T/Rb then rises ~13% from -40 C to 85 C instead of ~40%, which keeps the current up
+* at ss_cold (poly Rb gave -30% there and 0.64% of settling error).
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmb2 pa vbn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrb rb vss vss sky130_fd_pr__res_generic_nd w=0.42 l=125
+xrb rb vss vss sky130_fd_pr__res_generic_nd w=0.42 l=152
 xmpb vbn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmb1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* start-up: a weak pull-up (~0.1 uA) on su; once vbn is up four tail units hold su low
-xsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up: a weak pull-up (four long pfets in series, ~0.2 uA) on su; once vbn is up four tail units
+* hold su near 0 and xsu3 is off. Starts from a 1 us supply ramp at all five corners.
+xsu1a su vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu1b su1 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu1c su2 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu1d su3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu2 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsu3 pa su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vcp: a load unit as a diode (the load's vsg) less IU*Rp, sunk by a tail unit: the loads get
-* ~0.3 V of vsd above the cascode's.
-xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xrp pd vcp vss sky130_fd_pr__res_high_po w=0.35 l=120
-xmnd vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* vr and vcn: IU from the multiplier's mirror; an input unit as a diode on Rs gives
-* vr = IU*Rs + vgs(input unit), so the core's tail keeps IU*Rs ~ 0.2 V at every corner;
-* vcn = vr + IU*Rc puts the input drains ~0.15 V above their sources.
-xmpc vcn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xrc vcn vr vss sky130_fd_pr__res_high_po w=0.35 l=160
-xmir vr vr vs0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs vs0 vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+* Cascode gates, wide-swing style: each is the gate-source voltage of a weak copy of its cascode unit
+* (L longer) at a fraction of IU, which sits above the unit's own by about its overdrive, so the
+* device under each cascode keeps its saturation voltage plus a margin at every corner.
+* vcp: weak pmos cascode unit (1.5/6) as a diode from vdd at ~IU/2 (a half-strength tail unit
+* 0.5/1.0 sinks it): load vsd 0.25 V at tt, 0.18..0.28 V over corners.
+xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vr: an input unit as a diode at IU on vs0, so the core's input pair (also at IU a unit, gates at vr)
+* puts the tail at vs0 ~ 0.19 V at tt. vcn: a weak nmos cascode unit (0.42/8) as a diode at ~IU/2 on
+* vs0: the input drains sit ~0.15 V above their sources. Rs (n+ diffusion, ~97 kohm) carries both,
+* and IU*Rs rises with T like the tail's saturation voltage.
+xmpr vr pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xmir vr vr vs0 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc vcn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xmcw vcn vcn vs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrs vs0 vss vss sky130_fd_pr__res_generic_nd w=0.42 l=340
 * replica half circuit, one unit each: tail unit at vbn, input unit at vr, pmos cascode unit at vcp,
 * load unit as a diode through the cascode -> vbp: the load gate voltage that carries the tail's unit
-* current at the core's own drain voltages, so the CMFB starts balanced.
+* current at the core's own drain voltages, so the CMFB starts balanced (no current reference).
 xmt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmi2 vbp vr s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc2 vbp vcp w2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 w2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-* decoupling, MOS capacitors in inversion (~8.9 fF/um2)
+xmi2 vbp vr s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc2 vbp vcp w2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 w2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* decoupling, MOS capacitors (gate on the line): ~0.9 pF vbn, ~0.5 pF vbp (near threshold), 1.3 pF vr,
+* 1.8 pF vcn, 1.3 pF vcp
 xdbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdvr vss vr vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
