@@ -15,7 +15,7 @@
 * Capacitors: cap_mim_m3_1 1 x 1 um units (Cu = 2.645 fF) wherever a ratio counts, bottom plate c1
 *          on the driven, low-impedance node (top-plate net, output, amp/ampb), top plate c0 on the
 *          amplifier side, so the bottom plate's parasitic stays off xp and cmc.
-* Operating point at tt (amplifying): 123 uA a side (246 uA core), static bias 8.7 uA; average
+* Operating point at tt (amplifying): ~127 uA a side (255 uA core), static bias 9.0 uA; average
 *          power 210 uW over a 100 ns frame with amp on for 40.6 ns (benches/resamp.sp).
 
 .subckt mgs_resamp_inv vdd vss a y
@@ -103,7 +103,7 @@ xsoppp outp rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 xsonnn outn rst vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsonnp outn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- core: nmos-input telescopic cascode, 80 units a side (123 uA a side at tt) -------------------
+* ---- core: nmos-input telescopic cascode, 80 units a side (~127 uA a side at tt) ------------------
 * tail: 160 lvt units 0.5/0.5, gm/ID ~ 14 at 3 uA/um (size/mos_nfet_01v8_lvt.csv, L = 0.5), ~0.12 V
 * saturation against the ~0.19 V the reference gives it; its gate cmc is the CMFB node.
 xmt tl cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=160 ad=0.075 as=0.075 pd=0.6 ps=0.6
@@ -135,28 +135,29 @@ xmpln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 
 * ---- switched-capacitor CMFB on the tail ---------------------------------------------------------
 * Cc = 14 Cu from each output to cmc: it stores vcm - vbn while rst = 1, then moves the tail gate by
 * k = 2 Cc/(2 Cc + C(cmc)) ~ 0.2 of the output common-mode change. With the replica bias the loop
-* starts balanced, so the output common mode stays within 26 mV of vcm at every corner.
+* starts balanced, so the output common mode stays within 29 mV of vcm at every corner.
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xscm cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * kick compensation: while amp = 0 the tail and the loads sit in triode with Vds = 0 and the cascodes
-* are cut off; at amp rise the tail and loads lose part of their channel charge (cmc kicked up ~2 mV,
-* vbp down ~15 mV at tt), the cascodes' channels form (vcp up ~80 mV, vcn down ~26 mV) and the input
-* pair turning on pulls vr down ~25 mV. MIM caps from amp (rising) and ampb (falling) return the
-* charge, sized at tt: the rest over corners is under ~13 mV on vcp and ~10 mV elsewhere, against
-* line time constants of ~100 ns that would otherwise drift the gain through the settling window.
+* are cut off. At amp rise the tail and loads lose part of their channel charge (cmc up, vbp down),
+* the cascodes' channels form (vcp up ~0.1 V, vcn down ~30 mV) and the input pair turning on pulls vr
+* down ~25 mV; the lines recover over ~100 ns, which drifts the gain through the settling window and
+* moves the output common mode. MIM caps from amp (rising) and ampb (falling) return the charge,
+* sized at tt: what is left over corners is at most 15 mV on vcp and 11 mV on the other lines
+* (ss_cold and ff_hot the extremes).
 xkcm cmc ampb sky130_fd_pr__cap_mim_m3_1 w=3.7 l=1
 xkbp vbp amp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=1
 xkcp vcp ampb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xkcn vcn amp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xkvr vr amp sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 
-* ---- static bias (always on: 8.7 uA, 16 uW at tt) ------------------------------------------------
+* ---- static bias (always on: 9.0 uA, 16 uW at tt) ------------------------------------------------
 * Kept on so that no line has to come up in the 3.1 ns between amp rise and rst fall; the lines
-* carry MOS decoupling against the amp-edge kicks. Core current over corners (tt = 246 uA):
-* ss_cold -15%, ss_hot +7%, ff_cold -10%, ff_hot +10%; static 7.7 (ss_cold) to 9.8 uA (ff_hot).
-* Reference: beta multiplier of tail units (K = 4) with Rb (n+ diffusion, ~45 kohm) under the K
-* side: IU ~ Vt ln(K)/Rb. Rb in n+ diffusion (120 ohm/sq, +1.4e-3/K, +-10%) rather than poly: the
+* carry MOS decoupling against the amp-edge kicks. Core current over corners (tt = 255 uA):
+* ss_cold -15%, ss_hot +7%, ff_cold -10%, ff_hot +10%; static 7.9 (ss_cold) to 10.1 uA (ff_hot).
+* Reference: beta multiplier of tail units (K = 4) with Rb (n+ diffusion, ~42 kohm) under the K
+* side. Rb in n+ diffusion (120 ohm/sq, +1.4e-3/K, +-10%) rather than poly: the
 * multiplier's T/Rb then rises ~13% from -40 C to 85 C instead of ~40%, which keeps the current up
 * at ss_cold (poly Rb gave -30% there and 0.64% of settling error).
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
@@ -176,13 +177,14 @@ xsu3 pa su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * (L longer) at a fraction of IU, which sits above the unit's own by about its overdrive, so the
 * device under each cascode keeps its saturation voltage plus a margin at every corner.
 * vcp: weak pmos cascode unit (1.5/6) as a diode from vdd at ~IU/2 (a half-strength tail unit
-* 0.5/1.0 sinks it): load vsd 0.25 V at tt, 0.18..0.28 V over corners.
+* 0.5/1.0 sinks it): load vsd 0.25 V at tt, 0.21..0.29 V over corners.
 xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnd vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * vr: an input unit as a diode at IU on vs0, so the core's input pair (also at IU a unit, gates at vr)
-* puts the tail at vs0 ~ 0.19 V at tt. vcn: a weak nmos cascode unit (0.42/8) as a diode at ~IU/2 on
-* vs0: the input drains sit ~0.15 V above their sources. Rs (n+ diffusion, ~97 kohm) carries both,
-* and IU*Rs rises with T like the tail's saturation voltage.
+* puts its sources at ~vs0: 0.20 V at tt, 0.15..0.23 V over corners. vcn: a weak nmos cascode unit
+* (0.42/8) as a diode at ~IU/2 on vs0: the input drains sit 0.11..0.20 V above their sources.
+* Rs (n+ diffusion, ~93 kohm, 1.5 IU) carries both; IU*Rs rises with T like the tail's saturation
+* voltage.
 xmpr vr pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmir vr vr vs0 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc vcn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1.0 ad=0.22 as=0.22 pd=2.08 ps=2.08

@@ -68,7 +68,44 @@ long runs. Figures name the run that made them (section "Runs").
   1e-3 was not taken. The k benches (calib, efcoef), where a ratio of two small steps is read,
   stay at 1e-4.
 
+- **Residue amplifier: no headroom with its inputs reset to vcm.** The first core reached 48 dB
+  at tt and 44 dB at +-0.3 V a side at ff_hot. Cause: the pair's sources sat at 0.9 V - Vgs
+  (0.24..0.35 V over corners), leaving the tail, input and cascode about 0.25 V under a 0.6 V
+  output. Fix: the input reset level vr comes from a replica (an input unit as a diode on an n+
+  resistor), so the tail keeps about 0.2 V; the cascode gates come from weak copies of the
+  cascode units.
+- **Bias lines kicked at amp rise.** The output common mode was 57 mV off at tt and 84 mV at
+  ff_hot. Cause: loads and tail leave triode at amp rise, the cascodes' channels form, and the
+  lines take about 100 ns to recover. Fix: loads at L = 0.5 and MIM caps from amp/ampb on each
+  line; at most 15 mV is left, and |ocm| <= 29 mV.
+- **Amplifier settling too slow at ss.** 1.2% (ss_cold) and 0.9% (ss_hot) at 30 ns. Cause: the MIM
+  unit is 31% larger at ss (3.46 fF) and the poly-resistor beta multiplier's current fell 30% at
+  ss_cold. Fix: the resistor in n+ diffusion (15% spread), the cascode-bias branches at half
+  current, input units 0.8/0.18; now 0.33% and 0.38%.
+- **Common-mode gain 0.11 G at ff_cold.** Cause: the tail at its saturation edge and a CMFB
+  divider of only ~0.12. Fix: the tail at ~0.2 V and Cc = 14 Cu; now at most 0.057.
+- **Gain collapsed at +-0.24 V at ss_hot (-2.7%).** Cause: the nmos cascode gate was vr plus a
+  resistor drop that grew with the corner, so the cascode went into triode at a 0.66 V output.
+  Fix: wide-swing bias from weak copies of the cascode units; now -0.47% (three attempts in
+  the helper's record: pmos units 1 -> 1.5 um, 80 units a side instead of 64, the cascode-bias
+  device's length 6/8/11; 0.3% not reached at ss_hot).
+- **Replicas of narrow devices did not match.** A W = 1 pfet carries 2.5x the current density of
+  a W = 60 pfet at the same Vgs, and nf= fingers differ again. Fix: every replicated device is m=
+  copies of one unit.
+- **Start-up device.** A W = 0.42, L = 20 pfet fails BSIM4's parameter check at ss (Pclm < 0), and
+  L = 4 drew 1.5 uA. Fix: four L = 8 devices in series.
+- **resamp bench stopped with "timestep too small".** Only with a 20 ps step. Fix: 25 ps, and a run
+  that stops early is repeated at 17 ps.
+- **Operating point in the amplifying state.** With 1 Tohm DC paths, gmin and junction leakage
+  (~10 pA at 85 C) pulled xp 50..100 mV low. Fix: 100 Mohm noiseless paths and gmin 1e-15 in
+  the .op/.ac parts only (resamp and resamp_noise benches).
+
 ## Decisions that change the plan
+
+- **The residue amplifier's bias is static** (9 uA, 16 uW at tt) rather than duty-cycled: a
+  duty-cycled bias would have to settle in the 3.1 ns between amp rise and rst fall; the core's
+  current is switched by series devices under the tail and the loads.
+- **The amplifier's inputs reset to vr (~0.86 V), not vcm**, for headroom (above).
 
 - **The comparator's outputs return to zero** (both low while clk is low); the plan's output SR
   latch is left out, so that "both low" at the controller's read is an unresolved decision,
@@ -93,10 +130,61 @@ long runs. Figures name the run that made them (section "Runs").
   With Cf = 10 Cu the first cut sets Cef = 62 Cu (so Gt = Ctot/Cef lands Cin_mid near 103) and
   the fixed Cin at 96 Cu (issue 4, case 5); calib prints the steps and the span at every corner.
 
+## Attempts on rows still unmet
+
+**trim_span (span >= 14% of the target gain at every corner; steps <= 1%).**
+1. Cf = 10 Cu, Cef = 62 Cu, F = 96 Cu (`signoff sim ... calib --corner tt`, 2026-12-20 18:58,
+   amplifier of 18:55): the trim sat 7.2% high at code 8, so the steps, taken against the
+   target, were 1.00..1.07% (span 15.2%). Cause: Cf = 10 makes each unit 1/Cf of the gain, 1.03%
+   of the target once the trim is centred.
+2. Cf = 11, Cef = 64, F = 97 (benches/calib.py on a scratch netlist at tt and ff_hot, 20:25):
+   centred (+0.3% and -0.1% at code 8), steps 0.93..0.98% and 0.92..1.01%, span 14.08% and
+   13.94%: the active Cin at mid trim sat at the window's upper edge (~106 Cu).
+3. Cf = 11, Cef = 66, F = 95 (the first full signoff run, 2026-12-20 21:34, and again with the
+   amplifier's final first cut in the second, 21:35 to 22:10): the second run gives steps
+   0.955..0.984% and a span of 14.43% at tt, 14.46% at ff_hot, but the largest step is 1.0044%
+   at ff_cold (codes 14 to 15) and the span 13.39% at ss_cold and 13.76% at ss_hot. The gain
+   that one trim unit adds in place is 0.92x Cu/Cf at ss_cold, 1.00x at tt and 1.03x at ff_cold,
+   and the gain at code 0 moves the same way (0.99x to 1.04x of 95/11): something that scales
+   the whole Cin/Cf ratio by +-5% over the corners, wider than the 7% window that steps <= 1% and
+   a span >= 14% leave. Suspects, to measure next: device capacitance between the amplifier's
+   input and output nodes, which does not scale with the MIM corner, and the trim switches' level
+   at ss. Open, on the pending list (trim_step, trim_span).
+
+**trim_swing (gain at the search's step S within 0.3% of the gain at 1 LSB; issue 4, case 3).**
+Measured, not yet attacked: with an ideal stand-in amplifier (gain 1000) k at S came out
++0.84% above k at 1 LSB, from the switch junctions on the slot nodes and top plates, which are
+nonlinear over the +-0.26 V a side that S puts on a slot; with the transistor amplifier the
+second full run gives -0.41% at tt, +0.82% at ss_cold, -0.86% at ss_hot, -1.47% at ff_cold and
+-1.33% at ff_hot. The amplifier alone moves its gain by -0.07..-0.47% between 2.7 mV and
+55 mV (resamp bench, g_swing_pct), so most of the change is in place: the slots' and top
+plates' junctions and the share. The search can also take a smaller S now that the step array
+has three levels (a half from vcm gives 10 LSB); choosing S is the search's design
+(trim_search). Open, on the pending list.
+
+**ef_agree (model and transistors within 2%).** Met, narrowly at ff: the equation with G from
+the amplifier's own run and the top plate's and slot node's capacitance from an AC run at the
+operating point gives k 0.77% (ss_hot) to 1.98% (ff_cold) above the transient's (second full
+run). The difference is about
+20..25 fF of top-plate capacitance that the transient shows and the AC run does not, nearly
+the same at every capacitor corner; its cause is not found yet.
+
 ## Runs
 
-(filled from the runs named below)
+- The first full sign-off run, `make test` on commit "Residue amplifier, its benches, trim
+  centring" (2026-12-20 20:57 to 21:34, 8 jobs, with a helper's two simulations beside it):
+  SIGNOFF FAIL on trim_span, trim_swing and the two stretch rows wrongly on the pending list;
+  adc at tt: power 269.5 uW, DC error 0.021 LSB (mean code 140.321 for 140.3), top-plate
+  common mode within 11.1 mV, three codes seen; calib, efcoef, resamp, resamp_noise, comp,
+  capratio at all corners as quoted above.
+- The figures in README.md's table come from the last full run named there.
 
 ## Wall times [B-4]
 
-(filled from the runs named below)
+- `make sim CORNER=tt` (benches/adc.py, 65 frames): 2524 s inside the first full run (eight
+  jobs and two more simulations on eight cores); ten frames alone took 240 s at reltol 3e-4, so
+  about 26 minutes for 65 frames on a free core.
+- One calib corner (benches/calib.py, 108 frames): 919..973 s inside the full run; 237 s with
+  the ideal stand-in amplifier and 419 s with the first transistor amplifier on a free core.
+- The whole CI run: the first full `make test` took 42.5 minutes on 8 cores with other load
+  beside it; the clean-clone CI time is recorded in the closing note of issue 2.

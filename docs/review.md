@@ -12,20 +12,20 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 
 | finding | what it guards | test or run in the project | status |
 |---|---|---|---|
-| O-1 common-mode runaway through the crossed slot | Gcm <= 0.1 G, output CM at vcm +- 50 mV, top-plate CM stable | `resamp` rows resamp_cm_gain, resamp_output_cm (all corners); `adc` row top_common_mode (input CM 20 mV off, tt) | see signoff run; the model's CM root is not built (model) |
+| O-1 common-mode runaway through the crossed slot | Gcm <= 0.1 G, output CM at vcm +- 50 mV, top-plate CM stable | `resamp` rows resamp_cm_gain, resamp_output_cm (all corners); `adc` row top_common_mode (input CM 20 mV off, tt) | held on the schematic: Gcm/G 0.029..0.057, output CM within 29 mV at every corner (resamp, H2's runs and the second full run); top-plate CM within 11.1 mV at tt (adc, first full run); the model's CM root is not built (model) |
 | L-1 / B-2 vote dead zone | zero-find with f1/f2, paired +S/-S votes | CDAC has f1 (1/2 LSB) and f2 (1/4 LSB) and the three-level Cs drivers; the vote logic and its Monte Carlo are the search's | not built (trim_search) |
 | L-2 slot used up by the first vote | fresh charges every vote, idle slot cleared | `ctrl` bench: no slot shared twice between writes or clears (conversion frames); the votes' frames come with the search | held for conversion; votes not built |
 | L-4 leftover calibration charge and overloads | slots cleared at reset/cal_start/cal_done, overload writes zero, dout_valid gap | `ctrl` bench (overload clear, clear-all frames, dout_valid); `make sim` at ss_cold/ff_hot from the search into a tone, and the +1 dBFS burst, are not built | partly held; burst and search-to-tone runs not built (review_L-4) |
-| L-5 trim steps and end of range | 15 thermometer units of 1 Cu, cal_err at an end | `calib` rows trim_step, trim_monotonic, trim_span at every corner; cal_err and `make long`'s 200 seeds come with the search | see signoff run; cal_err and long runs not built |
-| B-1 amplifier gain, headroom, power | telescopic cascode, dynamic bias, SC CMFB | `resamp` rows (gain at tt and all corners, gain at 0.24 V/side, settling), `adc.power_uw` | see signoff run |
-| B-3 trim step and Gt move with capacitor corners | every capacitor in k an integer array of Cu | `capratio` rows cap_units and cap_ratio at the nominal (tt), high (ss) and low (ff) capacitor corners; `calib` step and span at every corner | see signoff run |
+| L-5 trim steps and end of range | 15 thermometer units of 1 Cu, cal_err at an end | `calib` rows trim_step, trim_monotonic, trim_span at every corner; cal_err and `make long`'s 200 seeds come with the search | open: steps 0.88..1.004%, span 13.39..14.72% over the corners (second full run); cal_err and long runs not built |
+| B-1 amplifier gain, headroom, power | telescopic cascode, dynamic bias, SC CMFB | `resamp` rows (gain at tt and all corners, gain at 0.24 V/side, settling, power at tt), `adc.power_uw` | held on the schematic: A0 60.0..63.3 dB, 55.0..62.1 dB at 0.24 V a side, settling 0.002..0.38% at 30 ns, 210 uW at tt; converter 269.5 uW at tt (first full run) |
+| B-3 trim step and Gt move with capacitor corners | every capacitor in k an integer array of Cu | `capratio` rows cap_units and cap_ratio at the nominal (tt), high (ss) and low (ff) capacitor corners; `calib` step and span at every corner | held: 31 arrays, all unit arrays, ratio error under 0.0005% while Cu moves from 1.98 fF (ff) to 3.46 fF (ss); the steps' spread over corners comes from elsewhere (trim_step, open) |
 | B-4 CI run time | k at 16 codes in one short transient; transistor search once per corner | calib is one transient; wall times in docs/notes.md | held (times recorded) |
 | B-5 input-reset noise formula | kT(Cin+Cx+Cf)/Cin^2 at the top plate | the model's error budget | not built (model) |
 | R-1 no rounding in the search | fifth decision at c+1 with the f2 shift | the search's | not built (trim_search) |
 | L-3 CDAC mismatch law | combined library's sigma, 2.8% sensitivity case | the model and `make long` | not built (model, long_runs) |
 | O-r1 amplifier live while the top plate floats | amplifier input reset before the sampling instant | `ctrl` bench: amp_rst closes half a cycle before rst_top opens | held |
 | O-r2 half-cycle separation | changes that must not overlap are half a cycle apart | `ctrl` bench checks every pair of the frame table | held |
-| O-r3 2Cef as two Cef units, identical switches | conversion and calibration paths see the same parasitics | mgs_efcaps: three identical units per slot per side, each with a straight and a crossed switch; `efcoef` row ef_paths_agree | see signoff run |
+| O-r3 2Cef as two Cef units, identical switches | conversion and calibration paths see the same parasitics | mgs_efcaps: three identical units per slot per side, each with a straight and a crossed switch; `efcoef` row ef_paths_agree | held: the two paths' k agree within 0.025% at every corner |
 | O-r4 switches at vcm keep their Ron at ss_cold | lvt transmission gates sized from size/switch.csv at ss_cold | the sizes cite the table; the benches at ss_cold (calib, resamp) carry the switches | held by the corner benches |
 
 ## Second review of the plan (issue 4)
@@ -36,6 +36,6 @@ Each case is entered here in the project's own words, with what was run.
 |---|---|---|---|
 | 1 the step S is 10 LSB, not 20 | each half of Cs moved from vcm gives 2 x 0.4 V x 20/620 = 10 LSB, so a 1% gain error is 0.2 LSB and the f2 shift outweighs a trim step | mgs_cdac's Cs drivers have three levels (vrefp, vcm, vrefn) per half, so the search can step a half from one reference to the other (20 LSB); `calib` measures k at S that way (kind "S" in benches/lib/kmeas.py). The vote sequence itself belongs to the search | held in the CDAC; the search not built (trim_search) |
 | 2 the amplifier reset on the edge that should hold its output | chg opening and the amplifier reset on the same edge let routing skew discharge a slot by up to 12% | chg opens at c15 rise, the reset and bias-off at c15 fall (rtl/mgs_ctrl.sv); the `ctrl` bench checks the half cycle; the fault ctrl_chg_late (tests/faults/ctrl_chg_late.patch) moves chg back to c15 fall and must fail the ctrl_failures row | fixed |
-| 3 trimmed at a large swing, used at a small one | k trimmed with S (about 0.25 V/side) is about 1.2% high for 1-LSB residues | `calib` measures k, the best code and the step table with 1-LSB residues; it also measures k with S at code 8 and the project row trim_swing holds the change to +-0.3% at every corner | see signoff run |
+| 3 trimmed at a large swing, used at a small one | k trimmed with S (about 0.25 V/side) is about 1.2% high for 1-LSB residues | `calib` measures k, the best code and the step table with 1-LSB residues; it also measures k with S at code 8 and the project row trim_swing holds the change to +-0.3% at every corner | the case held: k at S differs from k at 1 LSB by -1.47..+0.82% over the corners; k is now measured at 1 LSB; the row is open (pending) |
 | 4 the rounding decision needs f2 | a baseline that already uses f2 cannot be lowered by it | the search will treat {b, f1, f2} as one 10-bit number and subtract one count for the fifth decision (rule written in the controller's header comment) | not built (trim_search) |
-| 5 no row holds the trim's step and range | 104 Cu including 15 units gives 1.04% steps; the range can fall below +-7% at ff_hot | rows trim_step (<= 1%), trim_monotonic and trim_span (>= 14%, i.e. +-7%) at every corner, from `calib`; the fixed Cin and Cef are set so that about 100 to 107 Cu are active at mid trim (docs/notes.md, trim window) | see signoff run |
+| 5 no row holds the trim's step and range | 104 Cu including 15 units gives 1.04% steps; the range can fall below +-7% at ff_hot | rows trim_step (<= 1%), trim_monotonic and trim_span (>= 14%, i.e. +-7%) at every corner, from `calib`; Cf = 11, Cef = 66 and a fixed Cin of 95 Cu put the active Cin at mid trim inside the 100..107 Cu window at tt (docs/notes.md, trim window) | the case held: with the planned Cf = 10 the steps were 1.03..1.07%; now 0.955..0.984% at tt, but 1.004% at ff_cold and a span of 13.39% at ss_cold: open (pending) |
