@@ -19,6 +19,15 @@
 //   - cal, s[3:0], f[1:0], sc[2:0] and cal_err stay 0.
 // A cal_start pulse leaves the frame in progress as it is: that conversion completes and its
 // dout_valid follows the rule as before.
+// Rules the search must keep (the second review of the plan, issue 4):
+//   - the step S moves a half of the step array from one reference to the other (s1n -> s1p
+//     for +S, s1p -> s1n for -S: 20 LSB), not from vcm (10 LSB), so that the fine unit f2
+//     stays under a trim step (case 1);
+//   - {b, f1, f2} is one 10-bit count (f1 = 1/2 LSB, f2 = 1/4 LSB); the fifth, rounding
+//     decision lowers the restored zero-find baseline by one count, whatever f2 holds
+//     (case 4);
+//   - k is judged with residues of the conversion's size; the step S's own gain change is
+//     measured by the calib bench (case 3).
 // The search will be added beside the blocks below: the SAR register, the frame counter, the
 // slot pointer and the events (reset, cal_start, cal_done) each sit in an always block of
 // their own.

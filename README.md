@@ -35,16 +35,15 @@ integer array of Cu.
 
 ## Results
 
-Figures from the second full sign-off run (`make test`, 2026-12-20 21:35, commit "Residue
-amplifier final first cut"), on the schematic (no layout is drawn yet); the whole-converter
-figures come from the first full run (2026-12-20 20:57), the same converter but for the
-amplifier's bias and unit sizes. The last run's own table is `build/signoff/managedgainsar/spec/table.md`.
+Figures from the second full sign-off run (`make test`, 2026-12-20 21:35 to 22:19, commit
+"Residue amplifier final first cut"), on the schematic (no layout is drawn yet). A run leaves
+its own table in `build/signoff/managedgainsar/spec/table.md`.
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | comp_delay, 3 mV | <= 2 ns | | 0.893 | 0.950 | | | met |
 | resamp_noise | <= 150 uV | 90.4 | 70.5 | 88.0 | 91.1 | 114.9 | met |
-| power (adc, first run) | <= 500 uW | 269.5 | | | | | met |
+| power (adc) | <= 500 uW | 264.9 | | | | | met |
 | ef_agree | -2..2 % | +1.35 | +0.88 | +0.77 | +1.98 | +1.93 | met (narrowly at ff) |
 | gain_spread_untrimmed (code 8) | printed | +0.68 | -0.63 | -0.64 | +2.10 | +1.03 | printed |
 | resamp_gain_trimmed | -1.5..1.5 % | | | | | | pending: the search is not built (best code's error -0.28..+0.28 %) |
@@ -53,8 +52,8 @@ amplifier's bias and unit sizes. The last run's own table is `build/signoff/mana
 
 | project row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| dc_error (adc, first run) | <= 0.1 LSB | 0.021 | | | | | met |
-| top_common_mode (adc, first run) | <= 50 mV | 11.1 | | | | | met |
+| dc_error (adc: mean code 140.321 for 140.3) | <= 0.1 LSB | 0.021 | | | | | met |
+| top_common_mode (adc) | <= 50 mV | 35.3 | | | | | met |
 | resamp_gain (A0) | >= 44 dB (50 at tt) | 61.9 | 63.3 | 60.6 | 62.2 | 60.0 | met |
 | resamp_gain_swing (0.24 V/side) | >= 44 dB | 59.9 | 62.1 | 55.0 | 61.2 | 56.8 | met |
 | resamp_settling (30 ns) | <= 0.5 % | 0.071 | 0.33 | 0.38 | 0.009 | 0.002 | met |

@@ -177,14 +177,24 @@ the same at every capacitor corner; its cause is not found yet.
   adc at tt: power 269.5 uW, DC error 0.021 LSB (mean code 140.321 for 140.3), top-plate
   common mode within 11.1 mV, three codes seen; calib, efcoef, resamp, resamp_noise, comp,
   capratio at all corners as quoted above.
-- The figures in README.md's table come from the last full run named there.
+- The second full sign-off run, `make test` on commit "Residue amplifier final first cut"
+  (2026-12-20 21:35 to 22:19, 43.9 minutes on 8 cores): SIGNOFF FAIL on trim_step alone
+  (1.0044% at ff_cold, then added to the pending list); adc at tt: power 264.9 uW, DC error
+  0.021 LSB (mean code 140.321 for 140.3), top-plate common mode within 35.3 mV (11.1 mV with
+  the amplifier of the first run, whose output common mode sat nearer vcm), four codes seen.
+  README.md's table comes from this run.
 
 ## Wall times [B-4]
 
 - `make sim CORNER=tt` (benches/adc.py, 65 frames): 2524 s inside the first full run (eight
-  jobs and two more simulations on eight cores); ten frames alone took 240 s at reltol 3e-4, so
-  about 26 minutes for 65 frames on a free core.
+  jobs and two more simulations on eight cores) and 2605 s inside the second (with the
+  amplifier's final first cut, alone for its last 25 minutes); ten frames with the first
+  amplifier alone took 240 s at reltol 3e-4. It is the long pole of CI: the whole run can
+  take no less than this one bench.
 - One calib corner (benches/calib.py, 108 frames): 919..973 s inside the full run; 237 s with
   the ideal stand-in amplifier and 419 s with the first transistor amplifier on a free core.
 - The whole CI run: the first full `make test` took 42.5 minutes on 8 cores with other load
-  beside it; the clean-clone CI time is recorded in the closing note of issue 2.
+  beside it, the second 43.9 minutes; the clean-clone CI time is recorded in the closing note
+  of issue 2. At 44 minutes the run sits at the 45-minute budget of review B-4: the adc bench
+  must get faster before more benches are added (fewer devices in the CDAC's logic, or a
+  shorter first settling).
