@@ -194,7 +194,8 @@ the same at every capacitor corner; its cause is not found yet.
 - One calib corner (benches/calib.py, 108 frames): 919..973 s inside the full run; 237 s with
   the ideal stand-in amplifier and 419 s with the first transistor amplifier on a free core.
 - The whole CI run: the first full `make test` took 42.5 minutes on 8 cores with other load
-  beside it, the second 43.9 minutes; the clean-clone CI time is recorded in the closing note
-  of issue 2. At 44 minutes the run sits at the 45-minute budget of review B-4: the adc bench
+  beside it, the second 43.9 minutes; `.ci/run` on a fresh clone with an empty HOME (commit
+  "Pending rows from the second full run", 2026-12-20 22:14 to 22:58) took 2464 s, 41.1 minutes,
+  and ended SIGNOFF OPEN with exit 0. At 44 minutes the run sits at the 45-minute budget of review B-4: the adc bench
   must get faster before more benches are added (fewer devices in the CDAC's logic, or a
   shorter first settling).
