@@ -6,9 +6,10 @@ VDD ?=
 TEMP ?=
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+DRAWN = signoff/mgs_comp.toml
 export CORNER VDD TEMP
 
-.PHONY: size sim calib ctrl gds model long test lint clean
+.PHONY: size sim calib ctrl gds layout model long test lint clean
 
 size:                       ## gm/ID, gain, fT, delay and switch tables in size/
 	$(PYTHON) size/sweep.py
@@ -27,8 +28,13 @@ lint:                       ## the controller through Verilator's lint and Yosys
 	verilator --lint-only -Wall --top-module mgs_ctrl_cosim rtl/mgs_ctrl.sv rtl/mgs_ctrl_cosim.sv
 	yosys -q -p "read_slang rtl/mgs_ctrl.sv; synth -top mgs_ctrl; stat"
 
-gds:
-	@echo "make gds: not built yet (the drawn core is on signoff/pending: drawn_core)"; exit 1
+# The drawn core: the gdstk script writes build/gds/*.gds (never committed), then signoff judges
+# each drawn block in its configuration of kind analog (DRC, LVS, extraction, its row).
+gds: layout
+	for cfg in $(DRAWN); do signoff run $$cfg -j $(JOBS) || exit 1; done
+
+layout:                     ## the GDS of the drawn blocks into build/gds
+	$(PYTHON) layout/core.py build/gds
 
 model:
 	@echo "make model: not built yet (the Python model is on signoff/pending: model)"; exit 1

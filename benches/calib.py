@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """calib bench: the residue amplifier's gain as the EF coefficient k at all 16 trim codes.
 
-One transient on transistors (benches/lib/kmeas.py): mgs_resamp, mgs_efcaps and the real top
-plates of mgs_cdac (drivers held at mid code) with mgs_comp's input on them, run through the
-converter's frame. k = G*Cef/Ctot, so k = 1 is the target gain and (k - 1) the gain error.
-k is measured with residues of 1 LSB (the conversion's size; review issue 4 case 3), and once at
+One transient on transistors (benches/lib/kmeas.py): one mgs_core with held controls (the CDAC's
+drivers at mid code, the comparator's clock low, no sampling), its amplifier and slots run
+through the converter's frame. k = G*Cef/Ctot, so k = 1 is the target gain and (k - 1) the gain error.
+k is measured with residues of 1 LSB (the conversion's size; second plan review, case 3), and once at
 code 8 with the search's step S (20 LSB) to print how much the gain moves with the swing.
 
 Prints (name = number):

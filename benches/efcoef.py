@@ -2,17 +2,20 @@
 """efcoef bench: the effective in-band EF coefficient k, on transistors and from the model's
 equation k = G*Cef/Ctot (architecture section 2), at trim code 8.
 
-Transistors (benches/lib/kmeas.py, one transient): k through the conversion path (2Cef straight
-by sa, Cef crossed by sb) -> ef_tran, and through the calibration path (Cef straight by sc, Cef
-crossed by sb, a cleared Cef by sc) -> ef_cal [O-r3].
+Transistors (benches/lib/kmeas.py, one transient of one mgs_core with held controls): k through
+the conversion path (2Cef straight by sa, Cef crossed by sb) -> ef_tran, and through the
+calibration path (Cef straight by sc, Cef crossed by sb, a cleared Cef by sc) -> ef_cal [O-r3].
 Equation: G from the amplifier's own simulation (mgs_resamp writing a slot of mgs_efcaps, its
-inputs stepped by ideal sources through the top-reset switch's resistance, +-1 LSB; G is the
-slot's voltage per residue once chg has opened, so the write switch's charge is in it), Cef and
-Ctot from the netlist's unit capacitors, plus the device capacitance that the netlist's
-transistors put on the top plates and on a Cef unit's node, read from an AC analysis at the
-conversion's operating point -> ef_model.
+inputs stepped by ideal sources through the top-reset switch's on-resistance, +-1 LSB; G is the
+slot's voltage per residue once chg has opened, so the write switch's charge is in it); Cef_eff
+and Ctot are the capacitances of a Cef unit's node and of the top plates in the share state, read
+from known charges put on them in the same transient at the conversion's operating point
+(review F-4: an AC run whose floating top plates were held by a shunt to ground put them at
+0.46 V instead of vcm and read 20..25 fF too little). The top-reset switch's on-resistance is
+measured (an AC run of mgs_core with the top reset closed), not typed.
 Prints: ef_tran, ef_cal, ef_model, agree_pct = 100*(ef_model/ef_tran - 1), cal_agree_pct =
-100*(ef_cal/ef_tran - 1), g_amp, ctot_cu (netlist units on a top plate), cpar_top_ff, cq_ff.
+100*(ef_cal/ef_tran - 1), g_amp, g_insitu, ctot_cu (netlist units on a top plate), cpar_top_ff
+(top-plate capacitance beyond the units), cq_ff (a Cef unit's node beyond its units), r_top_ohm.
 """
 import math
 import os
@@ -21,10 +24,9 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from mgs import Setup, Frames, fail, values  # noqa: E402
-from kmeas import add_group, deck, frame_rows, k_of  # noqa: E402
+from kmeas import add_group, deck, frame_rows, injected, k_of  # noqa: E402
 
 CODE = 8
-R_TOP = 1.7e3        # the top-reset switch at ss_cold (spice/mgs_cdac.spice)
 
 
 def netlist_units(path):
@@ -58,9 +60,9 @@ def ctot_units(units):
     return cdac + cin + 3 * cef[0], cef[0], cdac, cin
 
 
-def gain_deck(s, fg, r_lsb):
+def gain_deck(s, fg, r_lsb, r_top):
     """mgs_resamp writes slot 0 (+R, frame 1) then slot 1 (-R, frame 2); its inputs step to vcm
-    through R_TOP at c10 rise, as the top reset does."""
+    through the top reset's on-resistance r_top at c10 rise, as the top reset does."""
     p = s.params
     vcm = p["vcm"]
     fr_lines, t_end = fg.pwl()
@@ -75,8 +77,8 @@ def gain_deck(s, fg, r_lsb):
 Vcm vcm 0 {vcm}
 Vtp tps 0 pwl({pts_p})
 Vtn tns 0 pwl({pts_n})
-Rtp tps topp {R_TOP}
-Rtn tns topn {R_TOP}
+Rtp tps topp {r_top:.5g}
+Rtn tns topn {r_top:.5g}
 XAMP vdd 0 vcm topp topn ampp ampn amp_rst amp_en
 + tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tc12 tc13 tc14 mgs_resamp
 XEF vdd 0 vcm ampp ampn topp2 topn2 clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 mgs_efcaps
@@ -96,34 +98,26 @@ echo GROW $&gslot0 $&gslot1
 """
 
 
-def ac_deck(s):
-    """Small-signal capacitance of the top plates (differential drive) in the conversion state, and
-    of one Cef unit's node with its switches open."""
+def rtop_deck(s):
+    """The top-reset switch's on-resistance at its operating point: mgs_core with the top reset
+    closed (rst_top high, the plates at vcm), 1 A at 1 kHz into topp, where every capacitor on the
+    plate is over 50 Mohm."""
     p = s.params
-    hi = s.vdd
-    tc = " ".join(str(hi if i < CODE else 0) for i in range(15))
-    return s.preamble("efcoef: capacitances at the conversion's operating point") + f"""Vdd vdd 0 {s.vdd}
+    return s.preamble("efcoef: the top reset's on-resistance", core=True) + f"""Vdd vdd 0 {s.vdd}
 Vrp vrefp 0 {p['vrefp']}
 Vrn vrefn 0 {p['vrefn']}
 Vcm vcm 0 {p['vcm']}
-Vhi hi 0 {hi}
-XDAC vdd 0 vrefp vrefn vcm vcm vcm 0 0 topp topn 0 0
-+ hi 0 0 0 0 0 0 0 0 0 0 0 0 0 mgs_cdac
-XCMP vdd 0 topp topn 0 cmp_p cmp_n mgs_comp
-XAMP vdd 0 vcm topp topn ampp ampn hi 0 {tc} mgs_resamp
-* conversion: slot 0's 2Cef straight (sa0) and slot 1's Cef crossed (sb1) on the top plates
-XEF vdd 0 vcm ampp ampn topp topn 0 0 0 0 hi 0 0 0 hi 0 0 0 0 mgs_efcaps
-* DC paths for the floating nets (top plates, open slots): 1 Tohm from every node
-.option rshunt=1e12
-Iap vcm topp dc 0 ac 1
-Ian vcm topn dc 0 ac -1
-Iq vcm xef.xs2.xup1.q dc 0 ac 1
+Vhi hi 0 {s.vdd}
+XCORE vdd 0 vrefp vrefn vcm vcm vcm 0 hi 0
++ hi 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0
++ hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 cmp_p cmp_n mgs_core
+Iap 0 xcore.topp dc 0 ac 1
 .control
 set num_threads=1
-ac lin 1 1meg 1meg
-let cdiff = 2 / (2*pi*1e6*mag(v(topp) - v(topn)))
-let cq = 1 / (2*pi*1e6*mag(v(xef.xs2.xup1.q)))
-echo CROW $&cdiff $&cq
+ac lin 1 1k 1k
+let rt = mag(v(xcore.topp))
+echo RROW $&rt
 .endc
 .end
 """
@@ -131,33 +125,37 @@ echo CROW $&cdiff $&cq
 
 def main():
     s = Setup("efcoef")
-    # transistors: conversion path and calibration path at code 8
+    # transistors: conversion path and calibration path at code 8, then one frame in the share
+    # state with known charges on the top plates and on a Cef unit
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
     g_conv = add_group(fr, CODE, "lsb")
     g_cal = add_group(fr, CODE, "cal")
-    rows = frame_rows(s.run(deck(s, fr, "efcoef: k on transistors"), "ktran"), len(fr.frames))
+    m_inj = fr.add(tc=CODE, sa=[0], sb=[1])
+    out = s.run(deck(s, fr, "efcoef: k on transistors", inject=[m_inj]), "ktran")
+    rows = frame_rows(out, len(fr.frames))
     ef_tran, g_insitu, r_lsb = k_of(rows, g_conv, "lsb")
     ef_cal, _, _ = k_of(rows, g_cal, "cal")
+    ctop_f, cq_f = injected(out, [m_inj])[0]
+
+    # the top reset's on-resistance
+    r = values(s.run(rtop_deck(s), "rtop"), "RROW")
+    if len(r) != 1:
+        fail("efcoef: the top-reset run printed no result")
+    r_top = r[0][0]
 
     # the amplifier's own gain: two write frames at code 8 (slot 0, then slot 1)
     fg = Frames(s.vdd)
     fg.add(write=None, tc=CODE)
     fg.add(write=0, tc=CODE)
     fg.add(write=1, tc=CODE)
-    out = s.run(gain_deck(s, fg, r_lsb), "gain")
+    out = s.run(gain_deck(s, fg, r_lsb, r_top), "gain")
     g = values(out, "GROW")
     if len(g) != 1:
         fail("efcoef: gain run printed no result")
     g_amp = (g[0][0] - g[0][1]) / (2 * r_lsb)
 
-    # capacitances
-    c = values(s.run(ac_deck(s), "cap"), "CROW")
-    if len(c) != 1:
-        fail("efcoef: capacitance run printed no result")
-    ctop_f, cq_f = c[0]
     ctot_u, cef_u, cdac_u, cin_u = ctot_units(netlist_units(s.netlist))
-    # one unit's value at this corner, from the total: Ctot = ctot_u*Cu + Cpar is not separable
-    # without Cu, so Cu is taken from the kit's formula read back from a one-unit AC run
+    # one unit's value at this corner (a lone MIM unit, linear: an AC run is exact)
     cu = values(s.run(s.preamble("efcoef: one unit") + """XC a 0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 Ia 0 a dc 0 ac 1
 Rd a 0 1e12
@@ -170,14 +168,13 @@ echo UROW $&cu
 .end
 """, "unit"), "UROW")[0][0]
     cpar_top = ctop_f - ctot_u * cu
-    cef_eff = cq_f            # the unit's node: Cef plus its switches' junctions
-    ef_model = g_amp * cef_eff / ctop_f
+    ef_model = g_amp * cq_f / ctop_f
     fig = {
         "ef_tran": ef_tran, "ef_cal": ef_cal, "ef_model": ef_model,
         "agree_pct": 100 * (ef_model / ef_tran - 1),
         "cal_agree_pct": 100 * (ef_cal / ef_tran - 1),
         "g_amp": g_amp, "g_insitu": g_insitu, "ctot_cu": ctot_u,
-        "cpar_top_ff": cpar_top * 1e15, "cq_ff": (cq_f - cef_u * cu) * 1e15,
+        "cpar_top_ff": cpar_top * 1e15, "cq_ff": (cq_f - cef_u * cu) * 1e15, "r_top_ohm": r_top,
     }
     for name, v in fig.items():
         print(f"{name} = {v:.5g}")

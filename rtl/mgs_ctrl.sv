@@ -19,7 +19,7 @@
 //   - cal, s[3:0], f[1:0], sc[2:0] and cal_err stay 0.
 // A cal_start pulse leaves the frame in progress as it is: that conversion completes and its
 // dout_valid follows the rule as before.
-// Rules the search must keep (the second review of the plan, issue 4):
+// Rules the search must keep (second plan review):
 //   - the step S moves a half of the step array from one reference to the other (s1n -> s1p
 //     for +S, s1p -> s1n for -S: 20 LSB), not from vcm (10 LSB), so that the fine unit f2
 //     stays under a trim step (case 1);

@@ -19,7 +19,7 @@
 *   The dummies sample vin too, so the transfer is symmetric with f1 = f2 = 0.
 *   Cs half X (not sampled, at vcm while neither control is high): sXp = 1: P -> vrefp, N -> vrefn;
 *   sXn = 1: P -> vrefn, N -> vrefp; both high is decoded as vcm. A step from one reference to the
-*   other gives 2 x 20 LSB-units of 0.8 V (the review's issue 4, case 1).
+*   other gives 2 x 20 LSB-units of 0.8 V (second plan review, case 1).
 * Then (topp - topn) = (Cdac/Ctot) * (DAC(code) - (vinp - vinn)), DAC = 0.8 V * (2*code/256 - 1).
 
 * ---- logic cells (static CMOS, minimum size unless stated; size/inverter.csv: FO4 ~50 ps at tt,
@@ -100,13 +100,13 @@ XIb1 vdd vss b1 b1b mgs_cdac_inv
 XIb0 vdd vss b0 b0b mgs_cdac_inv
 
 * -- P side: binary array 128..1 + dummy (256 Cu) --
-XCp7 topp bp7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=128
-XCp6 topp bp6 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=64
-XCp5 topp bp5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=32
-XCp4 topp bp4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=16
-XCp3 topp bp3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=8
-XCp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=4
-XCp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=2
+XCp7 topp bp7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=128 mult=128
+XCp6 topp bp6 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=64 mult=64
+XCp5 topp bp5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=32 mult=32
+XCp4 topp bp4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=16 mult=16
+XCp3 topp bp3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=8 mult=8
+XCp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=4 mult=4
+XCp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=2 mult=2
 XCp0 topp bp0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 XCpd topp bpd sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 XDp7 vdd vss vrefp vrefn vinp vgp en smp b7 bp7 mgs_cdac_bit ws=4 wp=8 wn=2
@@ -120,13 +120,13 @@ XDp0 vdd vss vrefp vrefn vinp vgp en smp b0 bp0 mgs_cdac_bit
 XDpd vdd vss vrefp vrefn vinp vgp en smp f1 bpd mgs_cdac_bit
 
 * -- N side: the same array, bits complemented --
-XCn7 topn bn7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=128
-XCn6 topn bn6 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=64
-XCn5 topn bn5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=32
-XCn4 topn bn4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=16
-XCn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=8
-XCn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=4
-XCn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=2
+XCn7 topn bn7 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=128 mult=128
+XCn6 topn bn6 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=64 mult=64
+XCn5 topn bn5 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=32 mult=32
+XCn4 topn bn4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=16 mult=16
+XCn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=8 mult=8
+XCn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=4 mult=4
+XCn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=2 mult=2
 XCn0 topn bn0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 XCnd topn bnd sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=1
 XDn7 vdd vss vrefp vrefn vinn vgn en smp b7b bn7 mgs_cdac_bit ws=4 wp=8 wn=2
@@ -143,10 +143,10 @@ XIf2 vdd vss f2 f2b mgs_cdac_inv
 XDnd vdd vss vrefp vcm vinn vgn en smp f2b bnd mgs_cdac_bit
 
 * -- step array Cs: two halves of 20 Cu per side, three-level drivers --
-XCs1p topp bs1p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20
-XCs2p topp bs2p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20
-XCs1n topn bs1n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20
-XCs2n topn bs2n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20
+XCs1p topp bs1p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20 mult=20
+XCs2p topp bs2p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20 mult=20
+XCs1n topn bs1n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20 mult=20
+XCs2n topn bs2n sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20 mult=20
 XT1p vdd vss vrefp vrefn vcm s1p s1n bs1p mgs_cdac_tri
 XT2p vdd vss vrefp vrefn vcm s2p s2n bs2p mgs_cdac_tri
 XT1n vdd vss vrefp vrefn vcm s1n s1p bs1n mgs_cdac_tri

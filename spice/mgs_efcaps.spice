@@ -57,7 +57,7 @@ XI2 vdd vss gp gn mgs_efcaps_inv wn=1.68
 *     with tau ~0.45 ns at ss_cold and the single crossed Cef with ~0.9 ns: 1 LSB of injected
 *     charge is within 0.04 LSB at the MSB decision 3.1 ns later, and settled for the LSBs.
 .subckt mgs_efcaps_unit vdd vss vcm amp top topx wrn wrp cln clp stn stp crn crp
-XC q vcm sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=66
+XC q vcm sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=66 mult=66
 XSw q amp wrn wrp vdd vss mgs_efcaps_tg w=3
 XSc q vcm cln clp vdd vss mgs_efcaps_tg w=1
 XSs q top stn stp vdd vss mgs_efcaps_tg w=3

@@ -67,10 +67,10 @@ xiv14 vdd vss tc14 tcb14 mgs_resamp_inv
 * whole-loop k (calib at tt and ff_hot, docs/notes.md, trim window): the active Cin at mid trim,
 * Cin_mid*(1 + 1/(beta*A)) relative to Gt*Cf, falls in the 100..107 Cu window that gives steps
 * <= 1% and a span >= 14% of the target gain, and k(7.5) ~ 1 at tt. Cf = 10 made each step 1.03%.
-xcinp xp topp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=95
-xcinn xn topn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=95
-xcfp xp outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=11
-xcfn xn outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=11
+xcinp xp topp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=95 mult=95
+xcinn xn topn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=95 mult=95
+xcfp xp outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=11 mult=11
+xcfn xn outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=11 mult=11
 xt0 vss vcm topp topn xp xn tc0 tcb0 mgs_resamp_trim
 xt1 vss vcm topp topn xp xn tc1 tcb1 mgs_resamp_trim
 xt2 vss vcm topp topn xp xn tc2 tcb2 mgs_resamp_trim
@@ -88,13 +88,15 @@ xt13 vss vcm topp topn xp xn tc13 tcb13 mgs_resamp_trim
 xt14 vss vcm topp topn xp xn tc14 tcb14 mgs_resamp_trim
 
 * ---- reset switches: lvt transmission gates (they sit near vcm and vr; O-r4) ----------------------
-* input reset to vr: xp carries ~0.45 pF; 3 um + 3 um lvt is ~6 kohm at ss_cold (size/switch.csv,
-* tg_lvt 17 kohm*um at 0.9 V): tau ~ 2.6 ns, so a CDAC step at c8 fall has settled (e^-2.4 of a
-* 2 mV LSB kick, and the kicks are differential) by c9 fall.
-xsinpn xp rst vr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinpp xp rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinnn xn rst vr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsinnp xn rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* input reset to vr: xp carries ~0.55 pF at ss; 10 um + 10 um lvt is ~1.7 kohm at ss_cold (size/switch.csv,
+* tg_lvt 17 kohm*um at 0.9 V): tau ~ 0.95 ns, so the CDAC's last step (c8 fall, up to 3 mV on the
+* top plate) has settled to 0.15% (~4 uV) when the reset opens at c9 fall. The first cut's 3 um
+* (tau ~3.2 ns) left ~0.1 mV of that step on xp - xn at ss_cold, a code-dependent error that the
+* in-place row caught (adc at ss_cold: 123 uV against 50; docs/notes.md).
+xsinpn xp rst vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinpp xp rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinnn xn rst vr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinnp xn rstb vr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * output reset to vcm: with xp at vr this puts Cf back to its reset charge; while amp = 1 and rst = 1
 * (c9 rise to c9 fall) it also holds the outputs against the core's small current mismatch
 * (a few uA, replica-matched), 4 kohm at ss_cold.
@@ -106,38 +108,38 @@ xsonnp outn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 * ---- core: nmos-input telescopic cascode, 80 units a side (~127 uA a side at tt) ------------------
 * tail: 160 lvt units 0.5/0.5, gm/ID ~ 14 at 3 uA/um (size/mos_nfet_01v8_lvt.csv, L = 0.5), ~0.12 V
 * saturation against the ~0.19 V the reference gives it; its gate cmc is the CMFB node.
-xmt tl cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=160 ad=0.075 as=0.075 pd=0.6 ps=0.6
+xmt tl cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=160 mult=160 ad=0.075 as=0.075 pd=0.6 ps=0.6
 * series switch: cuts the current while amp = 0; 4 mV drop at tt
-xmsn cs amp tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=0.75 as=0.75 pd=5.6 ps=5.6
+xmsn cs amp tl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=0.75 as=0.75 pd=5.6 ps=5.6
 * input pair: lvt (the input common mode vr ~ 0.86 V must leave ~0.2 V to the tail), units 0.8/0.18:
 * gm/ID ~ 21 at 1.9 uA/um (size/mos_nfet_01v8_lvt.csv, L = 0.15 and 0.25), gm = 2.5 mS, Cgg 49 fF.
 * L = 0.18, not 0.15, for gds (A: 0.15 loses ~4 dB); not 0.25, whose Cgs costs beta (tau +11%).
 * W: 0.8 um units beat 0.5 (gm/ID) and 1.0 or 1.5 (Cgs on xp) for settling at ss_hot.
-xmip dp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
-xmin dn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
+xmip dp xp cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 mult=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
+xmin dn xn cs vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 m=80 mult=80 ad=0.12 as=0.12 pd=0.9 ps=0.9
 * nmos cascodes: regular nfet units 0.5/0.5, gm/ID ~ 14 (size/mos_nfet_01v8.csv, L = 0.5, gm/gds
 * ~ 90 at the operating point); gate vcn from the wide-swing bias below.
-xmcp outp vcn dp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
-xmcn outn vcn dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
+xmcp outp vcn dp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 mult=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
+xmcn outn vcn dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=80 mult=80 ad=0.075 as=0.075 pd=0.6 ps=0.6
 * pmos cascodes: pfet units 1.5/0.5, gm/ID ~ 13 (size/mos_pfet_01v8.csv, L = 0.5), 0.13 V of
 * saturation: at 1.7 V the stack must fit load + switch + cascode under an output of 1.14 V.
-xmpcp outp vcp wp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
-xmpcn outn vcp wn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmpcp outp vcp wp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 mult=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmpcn outn vcp wn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 mult=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
 * pmos series switches between load and cascode (8 mV drop at tt)
-xmspp wp ampb lp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
-xmspn wn ampb ln vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
+xmspp wp ampb lp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
+xmspn wn ampb ln vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 mult=12 ad=0.75 as=0.75 pd=5.6 ps=5.6
 * pmos loads: the same units as the cascodes, 1.5/0.5 (B-1: L >= 0.5), gm/ID ~ 12. L = 0.5 rather
 * than 1 keeps the gate area (and the charge kicked onto vbp when they leave triode at amp rise) a
 * quarter of the L = 1 version; the lost output resistance costs ~1 dB of A.
-xmplp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
-xmpln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmplp lp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 mult=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
+xmpln ln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 mult=80 ad=0.225 as=0.225 pd=1.6 ps=1.6
 
 * ---- switched-capacitor CMFB on the tail ---------------------------------------------------------
 * Cc = 14 Cu from each output to cmc: it stores vcm - vbn while rst = 1, then moves the tail gate by
 * k = 2 Cc/(2 Cc + C(cmc)) ~ 0.2 of the output common-mode change. With the replica bias the loop
 * starts balanced, so the output common mode stays within 29 mV of vcm at every corner.
-xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
-xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
+xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14 mult=14
+xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14 mult=14
 xscm cmc rst vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * kick compensation: while amp = 0 the tail and the loads sit in triode with Vds = 0 and the cascodes
 * are cut off. At amp rise the tail and loads lose part of their channel charge (cmc up, vbp down),
@@ -161,7 +163,7 @@ xkvr vr amp sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 * multiplier's T/Rb then rises ~13% from -40 C to 85 C instead of ~40%, which keeps the current up
 * at ss_cold (poly Rb gave -30% there and 0.64% of settling error).
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xmb2 pa vbn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2 pa vbn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrb rb vss vss sky130_fd_pr__res_generic_nd w=0.42 l=152
 xmpb vbn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xmb1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -171,7 +173,7 @@ xsu1a su vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 xsu1b su1 vss su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu1c su2 vss su3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu1d su3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsu2 su vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsu3 pa su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Cascode gates, wide-swing style: each is the gate-source voltage of a weak copy of its cascode unit
 * (L longer) at a fraction of IU, which sits above the unit's own by about its overdrive, so the
@@ -197,12 +199,18 @@ xmt2 s2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd
 xmi2 vbp vr s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpc2 vbp vcp w2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 w2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling, MOS capacitors (gate on the line): ~0.9 pF vbn, ~0.5 pF vbp (near threshold), 1.3 pF vr,
-* 1.8 pF vcn, 1.3 pF vcp
-xdbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdvr vss vr vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdcp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* decoupling, MOS capacitors (gate on the line): ~0.22 pF vbn, ~0.12 pF vbp (near threshold),
+* 0.33 pF vr, 0.45 pF vcn, 0.33 pF vcp. A quarter of the first cut's: each line is charged by a
+* branch of IU or IU/2 (~1.5 or ~0.8 uA), so the first cut's 0.5..1.8 pF (plus the gates and, in
+* reset, the inputs' Cin on vr) took 1.5..3.5 us to come up from zero and ~1 us to recover from the
+* first reset's charge (review F-8). With the kick-compensation caps above carrying the edge
+* charge, a quarter keeps the output common mode within 17 mV and the settling error within 0.35%
+* (resamp bench, ss_cold and ff_hot) and brings every line within 2% in about 1.2 us from a 10 ns
+* supply ramp (resamp_startup).
+xdbn vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdvr vss vr vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=3.75 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdcn vss vcn vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdcp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3.75 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends mgs_resamp

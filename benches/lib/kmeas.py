@@ -1,8 +1,9 @@
 """k = G*Cef/Ctot measured on transistors: the in-band EF coefficient (architecture section 2).
 
-One transient of mgs_cdac (drivers held, top plates real), mgs_comp (clock low: its input
-capacitance is on the top plates), mgs_resamp and mgs_efcaps, driven by the controller's frame as
-PWL lines (benches/lib/mgs.py). A measurement is a group of six frames, as the converter runs them:
+One transient of one mgs_core (spice/mgs_core.spice) with held controls: the CDAC's drivers at mid
+code (top plates real), the comparator's clock low (its input capacitance is on the top plates),
+the residue amplifier and the slots driven by the controller's frame as PWL lines
+(benches/lib/mgs.py). A measurement is a group of six frames, as the converter runs them:
 
   A  kick +d at c1 fall (residue R_A), the amplifier writes slot 0
   B  kick -d (R_B), writes slot 1
@@ -14,13 +15,20 @@ PWL lines (benches/lib/mgs.py). A measurement is a group of six frames, as the c
 The calibration path (kind "cal") shares slot 0's Cef straight (sc0), slot 1's Cef crossed (sb1)
 and slot 2's cleared Cef (sc2), so the top plates carry 3 Cef as in conversion [O-r3]:
 Delta = k*(R_A - R_B) + off. The kick d is the LSB bit b0 (1 LSB: the residues of conversion,
-review issue 4 case 3), or for kind "S" one half of the step array Cs moved from one reference
-to the other (20 LSB, the step the search uses: issue 4 case 1).
+second plan review, case 3), or for kind "S" one half of the step array Cs moved from one reference
+to the other (20 LSB, the step the search uses: second plan review, case 1).
 Every voltage is read from the simulation: R = the top-plate difference just before the top
 reset minus after it, Delta = the difference after the share settles minus before it; the
 slot's voltage (for the in-place gain G) is read 2 ns after chg opens.
 """
 from mgs import Frames, fail, values, TCLK, THALF  # noqa: F401
+
+# the known charge of an injection frame: 2 uA for 2 ns = 4 fC, a step of about 5 mV on a top
+# plate (about 2 LSB there) and 28 mV on one Cef unit, small enough to keep every device at its
+# operating point
+I_INJ = 2e-6
+T_INJ = 2e-9
+Q_INJ = I_INJ * T_INJ
 
 KICKS = {
     "lsb": [{"b0": (0, 1)}, {"b0": (1, 0)}, {"b0": (1, 0)}, {"b0": (0, 1)}],
@@ -41,8 +49,17 @@ def add_group(fr, code, kind):
     return idx
 
 
-def deck(setup, fr, title):
-    """The transient deck for frames `fr` (instances named as in mgs_core)."""
+def deck(setup, fr, title, inject=()):
+    """The transient deck for frames `fr`: one instance of mgs_core with its control lines held
+    or driven by the frame's PWL lines (no controller, no sampling: smp stays low, vinp = vinn =
+    vcm, the CDAC's drivers hold mid code on b7..b1, b0 and s1p/s1n are the kick lines).
+
+    inject: frames in which a known charge Q_INJ is put on the top plates (+Q on topp, -Q on
+    topn) and on one Cef unit of slot 2 (xs2.xup1), by ideal current pulses of I_INJ for T_INJ
+    starting at c3 rise; the frame's row then also carries the top plates' and the unit's steps
+    (read at c2 rise and c6 rise), from which the capacitances in that state follow:
+    C_top = 2 Q / step of (topp - topn), C_q = Q / step of the unit's node.
+    """
     p = setup.params
     pwl, t_end = fr.pwl()
     meas = []
@@ -58,35 +75,58 @@ def deck(setup, fr, title):
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst $&f{m}_slot")
         else:
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst 0")
+    src = []
+    for i, m in enumerate(inject):
+        ta, tb = fr.edge(m, 2), fr.edge(m, 6)
+        t1 = fr.edge(m, 3)
+        pulse = f"pulse(0 {I_INJ:.4g} {t1:.5e} 20p 20p {T_INJ - 20e-12:.5e} 1)"
+        src += [f"Iinjp{i} 0 xcore.topp {pulse}", f"Iinjn{i} xcore.topn 0 {pulse}",
+                f"Iinjq{i} 0 xcore.xef.xs2.xup1.q {pulse}"]
+        meas += [f"meas tran j{m}_d0 find vd at={ta:.5e}", f"meas tran j{m}_d1 find vd at={tb:.5e}",
+                 f"meas tran j{m}_q0 find v(xcore.xef.xs2.xup1.q) at={ta:.5e}",
+                 f"meas tran j{m}_q1 find v(xcore.xef.xs2.xup1.q) at={tb:.5e}",
+                 f"echo INJ {m} $&j{m}_d0 $&j{m}_d1 $&j{m}_q0 $&j{m}_q1"]
     body = f"""Vdd vdd 0 {setup.vdd}
 Vrp vrefp 0 {p['vrefp']}
 Vrn vrefn 0 {p['vrefn']}
 Vcm vcm 0 {p['vcm']}
-* CDAC: no sampling (vg = 0, smp held low by the frame), mid code on b7..b1, b0 and s1 kick
-Vvg vg 0 0
 Vhi hi 0 {setup.vdd}
-XDAC vdd 0 vrefp vrefn vcm vcm vcm vg vg topp topn smp rst_top
-+ hi 0 0 0 0 0 0 b0 s1p s1n 0 0 0 0 mgs_cdac
-XCMP vdd 0 topp topn cmp_clk cmp_p cmp_n mgs_comp
-XAMP vdd 0 vcm topp topn ampp ampn amp_rst amp_en
-+ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tc12 tc13 tc14 mgs_resamp
-XEF vdd 0 vcm ampp ampn topp topn clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 mgs_efcaps
+XCORE vdd 0 vrefp vrefn vcm vcm vcm smp rst_top cmp_clk
++ hi 0 0 0 0 0 0 b0 s1p s1n 0 0 0 0
++ clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 amp_rst amp_en
++ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tc12 tc13 tc14 cmp_p cmp_n mgs_core
 Cl1 cmp_p 0 5f
 Cl2 cmp_n 0 5f
+{chr(10).join(src)}
 {pwl}
 .control
 set num_threads=1
-save v(topp) v(topn) v(xef.xs0.xup1.q) v(xef.xs0.xun1.q) v(xef.xs1.xup1.q) v(xef.xs1.xun1.q) v(xef.xs2.xup1.q) v(xef.xs2.xun1.q) i(vdd)
+save v(xcore.topp) v(xcore.topn) v(xcore.xef.xs0.xup1.q) v(xcore.xef.xs0.xun1.q) v(xcore.xef.xs1.xup1.q) v(xcore.xef.xs1.xun1.q) v(xcore.xef.xs2.xup1.q) v(xcore.xef.xs2.xun1.q) i(vdd)
 tran 0.1n {t_end:.5e} 0 1n
-let vd = v(topp) - v(topn)
-let vs0 = v(xef.xs0.xup1.q) - v(xef.xs0.xun1.q)
-let vs1 = v(xef.xs1.xup1.q) - v(xef.xs1.xun1.q)
-let vs2 = v(xef.xs2.xup1.q) - v(xef.xs2.xun1.q)
+let vd = v(xcore.topp) - v(xcore.topn)
+let vs0 = v(xcore.xef.xs0.xup1.q) - v(xcore.xef.xs0.xun1.q)
+let vs1 = v(xcore.xef.xs1.xup1.q) - v(xcore.xef.xs1.xun1.q)
+let vs2 = v(xcore.xef.xs2.xup1.q) - v(xcore.xef.xs2.xun1.q)
 {chr(10).join(meas)}
 .endc
 .end
 """
-    return setup.preamble(title) + body
+    # KLU: a direct solver for the large transient (the same solution, faster; kit notes)
+    return setup.preamble(title, core=True) + ".options klu\n" + body
+
+
+def injected(out, inject):
+    """(C_top, C_q) in farads from each injection frame's steps."""
+    rows = {int(r[0]): r[1:] for r in values(out, "INJ")}
+    if set(rows) != set(inject):
+        fail(f"injection frames {sorted(inject)}, read {sorted(rows)}")
+    res = []
+    for m in inject:
+        d0, d1, q0, q1 = rows[m]
+        if abs(d1 - d0) < 1e-6 or abs(q1 - q0) < 1e-6:
+            fail(f"the charge injected in frame {m} did not move the nodes")
+        res.append((2 * Q_INJ / (d1 - d0), Q_INJ / (q1 - q0)))
+    return res
 
 
 def frame_rows(out, n):

@@ -21,6 +21,10 @@ TCLK = 6.25e-9          # 160 MHz
 THALF = TCLK / 2
 TFRAME = 16 * TCLK      # 100 ns
 TEDGE = 50e-12          # control edges
+# The stated start-up time: from the supply reaching its value to the residue amplifier's bias
+# within 2% of its operating point at every corner (the resamp_startup row's limit). The adc
+# bench holds the controller in reset this long after its power-up ramp.
+STARTUP = 1.5e-6
 # ngspice start-up lines for SKY130 (multi-finger devices take the kit's bins only in hsa mode)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 

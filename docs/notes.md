@@ -100,6 +100,50 @@ long runs. Figures name the run that made them (section "Runs").
   (~10 pA at 85 C) pulled xp 50..100 mV low. Fix: 100 Mohm noiseless paths and gmin 1e-15 in
   the .op/.ac parts only (resamp and resamp_noise benches).
 
+- **The amplifier reached its running state only after about eight conversions (review F-8).**
+  Cause, in two parts. (1) The converter's bench computed its operating point with the
+  controller's outputs at 0 (d_cosim starts them there), so the amplifier's inputs, its CMFB node
+  and the top plates floated; the first clock edge in reset closed the amplifier's reset
+  switches and shared those nodes' charge onto the bias lines (vbn fell from 0.61 to 0.44 V, vr
+  from 0.87 to 0.59 V within 10 ns: KLU run of 12 frames at tt, 2026-12-21 00:37). (2) Each
+  bias line is charged by a branch of IU or IU/2 (about 1.5 or 0.8 uA) against 0.5..1.8 pF of
+  decoupling plus its gates (and, in reset, the inputs' Cin on vr), so the lines took 1.5..3.5 us
+  to come within 2% of their operating point from a 10 ns supply ramp (vr 2.7 us, vcn 3.3 us
+  at tt; scratch start-up deck at tt, ss_cold and ff_hot) and about 1 us to recover from (1).
+  Fix: the bench starts from power-up (the supply, the references and vcm ramp from zero in
+  10 ns, so no operating point is taken with floating nodes) and holds the controller in reset
+  for the stated start-up time (1.5 us) before the first frame; the decoupling is a quarter of
+  the first cut's (the kick-compensation caps carry the edge charge), which brings every line
+  within 2% in 1.0..1.2 us at tt, ss_cold and ff_hot with the power unchanged (210.5 uW at tt).
+  Variants tried (resamp bench and the start-up deck, scratch copies, 2026-12-21 01:00..01:15):
+  decoupling halved with every replica branch doubled, 1.0 us but 219.6 uW against the 220 uW
+  budget; a quarter with the branches doubled, 0.6 us at 219.5 uW; an eighth alone, 0.8 us but
+  the output common mode 27 mV off at ff_hot (17 mV with a quarter). The new row resamp_inplace
+  (the slot's voltage against G*r + c over every valid conversion) caught the first cut: 358.6 uV
+  referred to the top plate, with the top-plate common mode 143 mV off in conversion 3 (first-cut
+  bias, 1 us in reset, `make sim`-style run of 21 conversions at tt, 2026-12-21 00:59); with the
+  fix 0.41 uV and 5.7 mV (`signoff sim ... adc --corner tt`, 01:17).
+- **Model and transistors agreed on k only at the limit (review F-4).** ef_agree was +1.98% at
+  ff_cold: the equation read 20..25 fF less top-plate capacitance than the transient showed.
+  Cause: the equation's capacitances came from an AC run whose floating top plates and slot
+  nodes were given DC paths by `.option rshunt` (to ground): the top plates sat at 0.46 V instead
+  of vcm at the operating point (and 0.13 V with 100 Mohm to vcm: the junctions' leakage wins), so
+  every junction and the comparator's input pair were read at the wrong bias. Fix: the
+  capacitances come from the transient itself, at the conversion's operating point: one frame
+  in the share state puts a known charge (2 uA for 2 ns) on the top plates and on one Cef unit,
+  and C = Q / step. ef_agree is now 0.0005% at ff_cold and 0.031% at tt (`signoff sim ... efcoef`,
+  2026-12-21 01:20 and 01:33).
+
+- **The amplifier's input reset left the CDAC's last step on its inputs at ss_cold.** The new
+  in-place row missed at ss_cold only: 122.8 uV against 50 (the slot's voltage off G*r + c by
+  +100 uV for even codes and -40..-120 uV for odd ones; `signoff sim ... adc --corner ss_cold`,
+  2026-12-21 01:50), 0.41 uV at tt and 0.44 uV at ff_hot. Cause: the input reset (3 um + 3 um
+  lvt, ~5.8 kohm at ss_cold against ~0.55 pF on xp) has a 3.2 ns time constant, and the CDAC's
+  last step (b0 rejected at c8 fall, 3 mV on the top plate) comes 6.25 ns before the reset opens
+  at c9 fall: 0.10 mV of it was still on xp - xn when the reset opened (waveforms of 9
+  conversions at ss_cold, 02:26), against 0.01 mV when b0 was kept. Fix: 10 um + 10 um (tau
+  0.95 ns, 0.15% left).
+
 ## Decisions that change the plan
 
 - **The residue amplifier's bias is static** (9 uA, 16 uW at tt) rather than duty-cycled: a
@@ -117,18 +161,18 @@ long runs. Figures name the run that made them (section "Runs").
   s2p s2n f1 f2.
 - **The fine units.** f1 moves the P dummy from vrefn to vrefp (+1/2 LSB); f2 moves the N dummy
   from vrefp to vcm (+1/4 LSB); both dummies sample the input, so the transfer is symmetric with
-  f1 = f2 = 0, and {b, f1, f2} reads as one 10-bit number (issue 4, case 4).
+  f1 = f2 = 0, and {b, f1, f2} reads as one 10-bit number (second plan review, case 4).
 - **The step array has three levels a half** (vrefp, vcm, vrefn), so the search can step a half
-  from one reference to the other: S = 20 LSB with the planned 2 x 20 Cu (issue 4, case 1).
-- **chg opens at c15 rise**, half a cycle before the amplifier reset at c15 fall (issue 4,
-  case 2); the trim lines change at c15 fall (above).
+  from one reference to the other: S = 20 LSB with the planned 2 x 20 Cu (second plan review, case 1).
+- **chg opens at c15 rise**, half a cycle before the amplifier reset at c15 fall (second plan
+  review, case 2); the trim lines change at c15 fall (above).
 - **The controller's s[3:0] and f[1:0] map to the core as** s0 = s1p, s1 = s1n, s2 = s2p,
   s3 = s2n, f[1] = f1, f[0] = f2 (benches/adc.py); all are 0 until the search exists.
 - **Trim window.** With 15 units of 1 Cu, steps of at most 1% and a span of at least 14% of the
   target gain need the active Cin at mid trim, Cin_mid = Gt*Cf*(1 + 1/(beta*A)), between 100
   and 107 Cu: a step is 1/Cin_mid of the target when the trim is centred, and the span 15 steps.
   With Cf = 10 Cu the first cut sets Cef = 62 Cu (so Gt = Ctot/Cef lands Cin_mid near 103) and
-  the fixed Cin at 96 Cu (issue 4, case 5); calib prints the steps and the span at every corner.
+  the fixed Cin at 96 Cu (second plan review, case 5); calib prints the steps and the span at every corner.
 
 ## Attempts on rows still unmet
 
@@ -151,7 +195,7 @@ long runs. Figures name the run that made them (section "Runs").
    input and output nodes, which does not scale with the MIM corner, and the trim switches' level
    at ss. Open, on the pending list (trim_step, trim_span).
 
-**trim_swing (gain at the search's step S within 0.3% of the gain at 1 LSB; issue 4, case 3).**
+**trim_swing (gain at the search's step S within 0.3% of the gain at 1 LSB; second plan review, case 3).**
 Measured, not yet attacked: with an ideal stand-in amplifier (gain 1000) k at S came out
 +0.84% above k at 1 LSB, from the switch junctions on the slot nodes and top plates, which are
 nonlinear over the +-0.26 V a side that S puts on a slot; with the transistor amplifier the

@@ -1,7 +1,7 @@
 # Review table
 
 Every finding of the design review of the architecture (the plan's review: serious findings,
-findings taken in part, lesser points) and every case of the second review (issue 4), with the
+findings taken in part, lesser points) and every case of the second review of the plan, with the
 test or run that holds it in this project and its status today. Status words: **held** (a test
 runs in `make test` and passes), **open** (the test runs and misses, or the part is not built;
 listed in signoff/pending), **not built** (its part comes in a later issue; listed in
@@ -28,7 +28,7 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 | O-r3 2Cef as two Cef units, identical switches | conversion and calibration paths see the same parasitics | mgs_efcaps: three identical units per slot per side, each with a straight and a crossed switch; `efcoef` row ef_paths_agree | held: the two paths' k agree within 0.025% at every corner |
 | O-r4 switches at vcm keep their Ron at ss_cold | lvt transmission gates sized from size/switch.csv at ss_cold | the sizes cite the table; the benches at ss_cold (calib, resamp) carry the switches | held by the corner benches |
 
-## Second review of the plan (issue 4)
+## Second review of the plan
 
 Each case is entered here in the project's own words, with what was run.
 
@@ -39,3 +39,19 @@ Each case is entered here in the project's own words, with what was run.
 | 3 trimmed at a large swing, used at a small one | k trimmed with S (about 0.25 V/side) is about 1.2% high for 1-LSB residues | `calib` measures k, the best code and the step table with 1-LSB residues; it also measures k with S at code 8 and the project row trim_swing holds the change to +-0.3% at every corner | the case held: k at S differs from k at 1 LSB by -1.47..+0.82% over the corners; k is now measured at 1 LSB; the row is open (pending) |
 | 4 the rounding decision needs f2 | a baseline that already uses f2 cannot be lowered by it | the search will treat {b, f1, f2} as one 10-bit number and subtract one count for the fifth decision (rule written in the controller's header comment) | not built (trim_search) |
 | 5 no row holds the trim's step and range | 104 Cu including 15 units gives 1.04% steps; the range can fall below +-7% at ff_hot | rows trim_step (<= 1%), trim_monotonic and trim_span (>= 14%, i.e. +-7%) at every corner, from `calib`; Cf = 11, Cef = 66 and a fixed Cin of 95 Cu put the active Cin at mid trim inside the 100..107 Cu window at tt (docs/notes.md, trim window) | the case held: with the planned Cf = 10 the steps were 1.03..1.07%; now 0.955..0.984% at tt, but 1.004% at ff_cold and a span of 13.39% at ss_cold: open (pending) |
+
+## Review of the first cut
+
+The findings F-1 to F-8 of the review held on the first landed converter, with the test or run
+that holds each one now. Figures name their runs (docs/notes.md, "Runs").
+
+| finding | what it guards | test or run in the project | status |
+|---|---|---|---|
+| F-1 mismatch of `m=` arrays is one unit's | every matched array draws the array's mismatch | every array in spice/ written `m=N mult=N` (MOS and MIM); the merged extraction of the drawn amplifier carries `mult` with `m`; mismatch rows (samples = 8): comp_offset, resamp_offset_in, resamp_offset_slot, and the amplifier's offset against the Pelgrom estimate of its pair | F1_STATUS |
+| F-2 the whole converter cannot run at five corners inside CI | adc rows at every corner, CI within 45 minutes on 8 cores | `adc` runs at all five corners in CI (21 conversions from power-up, 20 judged: at least as strict as the first cut's 56 judged from conversion 8, since every valid conversion is judged); KLU in the converter's and the k benches' transients; the CI wall time and core minutes in docs/notes.md | F2_STATUS |
+| F-3 stability and start-up are not shown | phase margins of the differential and CMFB loops, step overshoot, bias start-up | `resamp_loop` rows resamp_pm, resamp_cmfb_pm; `resamp` row resamp_overshoot; `resamp_startup` row resamp_startup (fast and slow supply ramps, every bias line from zero), all at every corner | F3_STATUS |
+| F-4 model and transistors agree on k only at the limit | ef_agree with margin | efcoef reads Ctot and a Cef unit's node from known charges in the transient at the conversion's operating point (the AC run had its floating top plates at 0.46 V) | F4_STATUS |
+| F-5 benches repeat the core's wiring and a block's sizes | one source for the core's wiring and for Cef | benches/lib/kmeas.py (calib, efcoef) instantiates one mgs_core with held controls; resamp and resamp_noise load the amplifier with mgs_efcaps itself; efcoef measures the top reset's on-resistance | F5_STATUS |
+| F-6 extraction multiplies the devices | extracted benches fast enough for CI, mismatch of merged arrays | the drawn amplifier's merged extraction (parallel units merged, `m` with `mult`) is the netlist signoff simulates; device counts in docs/notes.md | F6_STATUS |
+| F-7 project files speak in issue numbers | the project's own terms | README, the review table, notes, comments and the configuration name "the second plan review, case N" | held: no issue number is left in the project's files |
+| F-8 the amplifier reaches its running state only after ~8 conversions | the amplifier ready for every judged conversion and for the search | cause found (operating point with floating nodes, and lines of 0.5..1.8 pF fed by 1 uA branches), fixed (power-up bench, decoupling a quarter); `adc` row resamp_inplace over every valid conversion at every corner; start-up time stated (1.5 us) and held by resamp_startup | F8_STATUS |
