@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-DRAWN = signoff/mgs_comp.toml
+DRAWN = signoff/mgs_comp.toml signoff/mgs_resamp.toml
 export CORNER VDD TEMP
 
 .PHONY: size sim calib ctrl gds layout model long test lint clean
@@ -33,8 +33,9 @@ lint:                       ## the controller through Verilator's lint and Yosys
 gds: layout
 	for cfg in $(DRAWN); do signoff run $$cfg -j $(JOBS) || exit 1; done
 
-layout:                     ## the GDS of the drawn blocks into build/gds
+layout:                     ## the GDS of the drawn blocks into build/gds, the amplifier's merged extraction
 	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/extract.py mgs_resamp
 
 model:
 	@echo "make model: not built yet (the Python model is on signoff/pending: model)"; exit 1

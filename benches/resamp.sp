@@ -7,10 +7,12 @@
 *   t = 57.5    c15 rise  chg opens
 *   t = 60.625  c15 fall  rst = 1, amp = 0
 * The top plates hold vcm +- r/2 (+ c, a common-mode part) from 80 ns until the next c10 rise.
-* Slot load: 3*Cef = 198 Cu (Cef = 66 Cu) per side to vcm behind 1 kohm (the write switches chg of
-* spice/mgs_efcaps.spice, three 3 um lvt transmission gates in parallel, at tt; as in
-* resamp_noise); before each c10 rise it is reloaded to the old value vcm +- old (differential
-* 2*old) through a switch.
+* Slot load: mgs_efcaps itself, slot 0 written through its own write switches (chg0 as a PWL source:
+* closed from c10 rise to c15 rise), slots 1 and 2 open, no share switch closed, clr low; its logic
+* has a supply of its own (Vdde), so power_uw stays the amplifier's. Before each c10 rise slot 0's
+* six Cef nodes are reloaded to the old value vcm +- old (differential 2*old) through a bench
+* switch (10 mS), as the previous frames would have left them. (Review F-5: until then the deck
+* typed 3*Cef = 198 Cu a side behind an ideal 1 kohm; every figure keeps its definition.)
 * Figures come from the last frame (frames 1 and 2 bring the bias lines to their periodic state).
 *
 * a0_db, a_swing_db: open-loop differential gain of the core, A = (outp - outn)/(xp - xn), from
@@ -28,6 +30,10 @@
 *   100 |vod(30 ns) - vod(200 ns)| / |vod(200 ns) - (-0.6 V)|, the final value from a second run in
 *   which chg and amp stay on for 200 ns.
 * ocm_mv: output CM - vcm at 30 ns after the top reset, the largest of the runs above (signed).
+* overshoot_pct: the closed-loop step response's overshoot in place, from the 55 mV residue runs
+*   (slot old value 0): 100 (peak of vod from the top reset to 30 ns after it - vod(30 ns)) /
+*   |vod(30 ns)|, the peak taken in the direction of the step and never short of vod(30 ns) (a
+*   response that rises monotonically reads 0); the larger of the two polarities.
 * power_uw: average vdd power over the last 100 ns frame (r = 2.7 mV), static bias included.
 
 .param r=2.7m c=0 old=0 ranch=1e14 dofs=0
@@ -54,21 +60,23 @@ Vtn topn 0 dc {vcm} ac -0.5 pwl(0 {vcm+c-r/2} 26.25n {vcm+c-r/2} 26.45n {vcm} 80
 Vhi hi 0 {vdd}
 xr vdd 0 vcm topp topn outp outn rst amp hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 mgs_resamp
 
-* slot load and its switch (chg: closed from c10 rise to c15 rise; closed at DC)
-Vchg chg 0 dc 1 pwl(0 0 26.25n 0 26.35n 1 57.5n 1 57.6n 0 126.25n 0 126.35n 1 157.5n 1 157.6n 0
-+ 226.25n 0 226.35n 1 {tc1} 1 {tc1e} 0)
-* the switches are conductances 1 mS * v(chg) (1 kohm closed), smooth for the time step control
-Bsp outp slp i={(v(outp) - v(slp))*(1m*v(chg) + 1e-12)}
-Bsn outn sln i={(v(outn) - v(sln))*(1m*v(chg) + 1e-12)}
-xclp slp vcm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=198
-xcln sln vcm sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=198
-* slot reload to the old value (closed from 70 ns of one frame to 25.75 ns of the next; open at DC)
+* slot load: mgs_efcaps, slot 0 written (chg0: closed from c10 rise to c15 rise; closed at DC)
+Vdde vdde 0 {vdd}
+Vchg chg 0 dc {vdd} pwl(0 0 26.25n 0 26.35n {vdd} 57.5n {vdd} 57.6n 0 126.25n 0 126.35n {vdd}
++ 157.5n {vdd} 157.6n 0 226.25n 0 226.35n {vdd} {tc1} {vdd} {tc1e} 0)
+xef vdde 0 vcm outp outn topp topn 0 chg 0 0 0 0 0 0 0 0 0 0 0 mgs_efcaps
+* slot 0 reload to the old value (closed from 70 ns of one frame to 25.75 ns of the next; open at
+* DC): a bench switch on each of its six Cef nodes
 Vpre pre 0 dc 0 pwl(0 1 25.75n 1 25.85n 0 70n 0 70.1n 1 125.75n 1 125.85n 0 170n 0 170.1n 1
 + 225.75n 1 225.85n 0)
 Vop op 0 {vcm+old}
 Von on 0 {vcm-old}
-Bqp slp op i={(v(slp) - v(op))*(10m*v(pre) + 1e-12)}
-Bqn sln on i={(v(sln) - v(on))*(10m*v(pre) + 1e-12)}
+Bq1 xef.xs0.xup1.q op i={(v(xef.xs0.xup1.q) - v(op))*(10m*v(pre) + 1e-12)}
+Bq2 xef.xs0.xup2.q op i={(v(xef.xs0.xup2.q) - v(op))*(10m*v(pre) + 1e-12)}
+Bq3 xef.xs0.xup3.q op i={(v(xef.xs0.xup3.q) - v(op))*(10m*v(pre) + 1e-12)}
+Bq4 xef.xs0.xun1.q on i={(v(xef.xs0.xun1.q) - v(on))*(10m*v(pre) + 1e-12)}
+Bq5 xef.xs0.xun2.q on i={(v(xef.xs0.xun2.q) - v(on))*(10m*v(pre) + 1e-12)}
+Bq6 xef.xs0.xun3.q on i={(v(xef.xs0.xun3.q) - v(on))*(10m*v(pre) + 1e-12)}
 
 * DC paths for .op/.ac only (ranch = 1e14 in the transient runs)
 Exp xpe 0 xr.vr 0 1
@@ -79,6 +87,19 @@ Rxp xr.xp xpa {ranch} noisy=0
 Rxn xr.xn xna {ranch} noisy=0
 Bcm cma 0 v={v(xr.vbn) + 0.5*((v(outp)+v(outn))/2 - v(vcm))}
 Rcm xr.cmc cma {ranch} noisy=0
+* the open slots' Cef nodes (slots 1 and 2, three units a side) to vcm
+Rq1p1 xef.xs1.xup1.q vcm {ranch} noisy=0
+Rq1p2 xef.xs1.xup2.q vcm {ranch} noisy=0
+Rq1p3 xef.xs1.xup3.q vcm {ranch} noisy=0
+Rq1n1 xef.xs1.xun1.q vcm {ranch} noisy=0
+Rq1n2 xef.xs1.xun2.q vcm {ranch} noisy=0
+Rq1n3 xef.xs1.xun3.q vcm {ranch} noisy=0
+Rq2p1 xef.xs2.xup1.q vcm {ranch} noisy=0
+Rq2p2 xef.xs2.xup2.q vcm {ranch} noisy=0
+Rq2p3 xef.xs2.xup3.q vcm {ranch} noisy=0
+Rq2n1 xef.xs2.xun1.q vcm {ranch} noisy=0
+Rq2n2 xef.xs2.xun2.q vcm {ranch} noisy=0
+Rq2n3 xef.xs2.xun3.q vcm {ranch} noisy=0
 
 .control
 set num_threads=1
@@ -129,6 +150,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -147,6 +173,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -162,6 +193,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -169,6 +205,14 @@ meas tran mv find vod at=256.25n > /dev/null
 meas tran mc find ocm at=256.25n > /dev/null
 set vswp = "$&mv"
 set cswp = "$&mc"
+* overshoot: the peak of vod in the step's direction from the top reset to 30 ns after it
+meas tran pkswp max vod from=226.45n to=256.25n > /dev/null
+let pkv = pkswp
+if pkv < $vswp
+  let pkv = $vswp
+end
+let ovp = 100*(pkv - $vswp)/abs($vswp)
+set ovswp = "$&ovp"
 * run swn
 alterparam r = -55m
 reset
@@ -177,6 +221,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -184,6 +233,13 @@ meas tran mv find vod at=256.25n > /dev/null
 meas tran mc find ocm at=256.25n > /dev/null
 set vswn = "$&mv"
 set cswn = "$&mc"
+meas tran pkswn min vod from=226.45n to=256.25n > /dev/null
+let pkv = pkswn
+if pkv > $vswn
+  let pkv = $vswn
+end
+let ovn = 100*($vswn - pkv)/abs($vswn)
+set ovswn = "$&ovn"
 * run cmp
 alterparam r = 0
 alterparam c = 20m
@@ -193,6 +249,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -208,6 +269,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -225,6 +291,11 @@ let tend = time[length(time) - 1]
 if tend < 297n
   reset
   tran 17p 300n
+  let tend = time[length(time) - 1]
+  if tend < 297n
+    echo "resamp: FAULT a transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -243,6 +314,11 @@ let tend = time[length(time) - 1]
 if tend < 435.6n
   reset
   tran 17p 440n
+  let tend = time[length(time) - 1]
+  if tend < 435.6n
+    echo "resamp: FAULT the reference transient stopped at $&tend s"
+    set bad = 1
+  end
 end
 let vod = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
@@ -268,6 +344,14 @@ let ocmmv = 1000*ocmw
 let a0db = 20*log10($a0v)
 let aswdb = 20*log10($aswv)
 let pw = $vpw
+let ovs = $ovswp
+if $ovswn > ovs
+  let ovs = $ovswn
+end
+if $?bad
+  echo "resamp: no figures (a transient did not reach its end)"
+  quit 1
+end
 echo "a0_db = $&a0db"
 echo "a_swing_db = $&aswdb"
 echo "g_dm = $&gdm"
@@ -277,5 +361,6 @@ echo "gcm_ratio = $&gcr"
 echo "settle_err_pct = $&ser"
 echo "ocm_mv = $&ocmmv"
 echo "power_uw = $&pw"
+echo "overshoot_pct = $&ovs"
 .endc
 .end
