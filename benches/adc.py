@@ -47,12 +47,13 @@ import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-from mgs import ROOT, STARTUP, TCLK, TFRAME, Setup, fail, values  # noqa: E402
+from mgs import ROOT, STARTUP, TCLK, TFRAME, Setup, clock_source, fail, values  # noqa: E402
 
 T_RAMP = 10e-9                 # supply and reference ramp
 T_RST = 20e-9 + STARTUP        # rst_n rises: STARTUP after the ramp, plus 10 ns
 # c0 of frame 0: the third rising clock edge after rst_n rises (two-flop synchroniser); the
-# clock rises at 3.125 ns + k * 6.25 ns
+# clock rises at 3.125 ns + k * 6.25 ns (the controller sees it 30 ps later: benches/lib/mgs.py,
+# clock_source)
 T0 = T_RST + 14.375e-9
 CODE_IN = 140.3                # ideal code of the DC input
 CM_OFF = 0.020                 # input common mode above vcm, V
@@ -108,11 +109,11 @@ def main():
         t_cm = f0 + 9 * TCLK - 0.2e-9           # end of the bit cycles, shares closed
         t_res = f0 + 10 * TCLK - 0.1e-9         # the residue, just before the top reset
         t_slot = f0 + 15 * TCLK - 0.05e-9       # the slot, just before chg opens
-        meas += [f"meas tran k{k}_code find v(dcode) at={t_code:.5e}",
-                 f"meas tran k{k}_valid find v(dout_valid) at={t_code:.5e}",
-                 f"meas tran k{k}_cm find vcmtop at={t_cm:.5e}",
-                 f"meas tran k{k}_res find vres at={t_res:.5e}",
-                 f"meas tran k{k}_slot find vamp at={t_slot:.5e}",
+        meas += [f"meas tran k{k}_code find v(dcode) at={t_code:.9e}",
+                 f"meas tran k{k}_valid find v(dout_valid) at={t_code:.9e}",
+                 f"meas tran k{k}_cm find vcmtop at={t_cm:.9e}",
+                 f"meas tran k{k}_res find vres at={t_res:.9e}",
+                 f"meas tran k{k}_slot find vamp at={t_slot:.9e}",
                  f"echo FROW {k} $&k{k}_code $&k{k}_valid $&k{k}_cm $&k{k}_res $&k{k}_slot"]
     ta, tb = T0 + window[0] * TFRAME, T0 + (window[-1] + 1) * TFRAME
 
@@ -131,8 +132,8 @@ Vvrefn vrefn 0 {ramp(p['vrefn'])}
 Vvcm vcm 0 {ramp(p['vcm'])}
 Vinp vinp 0 {ramp(f'{vic + vd / 2:.6f}')}
 Vinn vinn 0 {ramp(f'{vic - vd / 2:.6f}')}
-Vclk clk 0 pulse(0 {s.vdd} 3.125n 20p 20p 3.105n 6.25n)
-Vrst rst_n 0 pwl(0 0 {T_RST:.5e} 0 {T_RST + 20e-12:.5e} {s.vdd})
+{clock_source(s.workdir, t_end)}
+Vrst rst_n 0 pwl(0 0 {T_RST:.9e} 0 {T_RST + 20e-12:.9e} {s.vdd})
 Vcal cal_start 0 0
 Vtc3 tc_code3 0 {tc[0] * s.vdd}
 Vtc2 tc_code2 0 {tc[1] * s.vdd}
@@ -158,14 +159,14 @@ Rdc dcode 0 1meg
 .control
 set num_threads=1
 save dcode dout_valid xcore.topp xcore.topn xcore.ampp xcore.ampn i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) vdd vrefp vrefn vcm
-tran 0.1n {t_end:.5e} 0 1n
+tran 0.1n {t_end:.9e} 0 1n
 let vcmtop = (v(xcore.topp) + v(xcore.topn)) / 2 - {p['vcm']}
 let vres = v(xcore.topp) - v(xcore.topn)
 let vamp = v(xcore.ampp) - v(xcore.ampn)
 let pwr = -(v(vdd) * i(vvdd) + v(vrefp) * i(vvrefp) + v(vrefn) * i(vvrefn))
 let pcm = -(v(vcm) * i(vvcm))
-meas tran pavg avg pwr from={ta:.5e} to={tb:.5e}
-meas tran pcmavg avg pcm from={ta:.5e} to={tb:.5e}
+meas tran pavg avg pwr from={ta:.9e} to={tb:.9e}
+meas tran pcmavg avg pcm from={ta:.9e} to={tb:.9e}
 echo PROW $&pavg $&pcmavg
 {chr(10).join(meas)}
 .endc

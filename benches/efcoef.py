@@ -45,6 +45,8 @@ def netlist_units(path):
                 mm = re.search(r"\bm=(\d+)", ln)
                 if not (w and l_) or float(w.group(1)) != 1 or float(l_.group(1)) != 1:
                     continue
+                if tok[1] == tok[2]:
+                    continue        # a drawn dummy unit, both plates on one net: no capacitance
                 units.setdefault(name, []).append((tok[1], tok[2], int(mm.group(1)) if mm else 1))
     return units
 
@@ -70,8 +72,8 @@ def gain_deck(s, fg, r_lsb, r_top):
     def pts(sign):
         a, b = vcm + sign * r_lsb / 2, vcm - sign * r_lsb / 2
         t3 = t1 + 40e-9     # frame 1's amplifier is back in reset: set the next residue
-        return (f"0 {a} {t1:.5e} {a} {t1 + 5e-11:.5e} {vcm} {t3:.5e} {vcm} {t3 + 5e-11:.5e} {b} "
-                f"{t2:.5e} {b} {t2 + 5e-11:.5e} {vcm}")
+        return (f"0 {a} {t1:.9e} {a} {t1 + 5e-11:.9e} {vcm} {t3:.9e} {vcm} {t3 + 5e-11:.9e} {b} "
+                f"{t2:.9e} {b} {t2 + 5e-11:.9e} {vcm}")
     pts_p, pts_n = pts(1), pts(-1)
     return s.preamble("efcoef: the amplifier's own gain into a slot") + f"""Vdd vdd 0 {s.vdd}
 Vcm vcm 0 {vcm}
@@ -87,11 +89,11 @@ Vt2n topn2 0 {vcm}
 {fr_lines}
 .control
 set num_threads=1
-tran 0.1n {t_end:.5e} 0 0.5n
+tran 0.1n {t_end:.9e} 0 0.5n
 let vs0 = v(xef.xs0.xup1.q) - v(xef.xs0.xun1.q)
 let vs1 = v(xef.xs1.xup1.q) - v(xef.xs1.xun1.q)
-meas tran gslot0 find vs0 at={fg.edge(1, 15) + 2e-9:.5e}
-meas tran gslot1 find vs1 at={fg.edge(2, 15) + 2e-9:.5e}
+meas tran gslot0 find vs0 at={fg.edge(1, 15) + 2e-9:.9e}
+meas tran gslot1 find vs1 at={fg.edge(2, 15) + 2e-9:.9e}
 echo GROW $&gslot0 $&gslot1
 .endc
 .end

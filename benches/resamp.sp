@@ -142,14 +142,17 @@ option gmin=1e-12
 * ---- transient runs ----
 * The residue r, the common part c and the slot's old value are changed per run; a step grid can
 * meet a source breakpoint badly ("timestep too small"), and then the run is repeated on another.
+* Step ceiling 100 ps (67 ps on the repeat): at ss_hot on the extracted amplifier every figure
+* agreed with the 25 ps (17 ps) ceiling of the first cut to 0.05% of its value or 0.03 mV, in a
+* third of the time (docs/notes.md, wall times).
 * run dmp
 alterparam r = 2.7m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -168,11 +171,11 @@ set vpw = "$&pw"
 * run dmn
 alterparam r = -2.7m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -188,11 +191,11 @@ set cdmn = "$&mc"
 * run swp
 alterparam r = 55m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -216,11 +219,11 @@ set ovswp = "$&ovp"
 * run swn
 alterparam r = -55m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -244,11 +247,11 @@ set ovswn = "$&ovn"
 alterparam r = 0
 alterparam c = 20m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -264,11 +267,11 @@ set ccmp = "$&mc"
 * run cmn
 alterparam c = -20m
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -286,11 +289,11 @@ alterparam c = 0
 alterparam r = 55m
 alterparam old = -0.3
 reset
-tran 25p 300n
+tran 100p 300n
 let tend = time[length(time) - 1]
 if tend < 297n
   reset
-  tran 17p 300n
+  tran 67p 300n
   let tend = time[length(time) - 1]
   if tend < 297n
     echo "resamp: FAULT a transient stopped at $&tend s"
@@ -309,11 +312,11 @@ alterparam tc1e = 426.35n
 alterparam tc2 = 429.375n
 alterparam tc2e = 429.475n
 reset
-tran 25p 440n
+tran 100p 440n
 let tend = time[length(time) - 1]
 if tend < 435.6n
   reset
-  tran 17p 440n
+  tran 67p 440n
   let tend = time[length(time) - 1]
   if tend < 435.6n
     echo "resamp: FAULT the reference transient stopped at $&tend s"

@@ -486,35 +486,38 @@ def pairs(pattern, a, b):
 
 
 # ---- gain capacitor arrays --------------------------------------------------------------------
-# One array a side: 11 x 11 units of 1 um (cap_mim_m3_1, Cu) in a ring of dummy units. Column 5 is
-# Cf (11 units, bottom plate on the output's m3 strip); the other 110 units share the top-plate
-# net's m3 plate: Cin (95) and the 15 trim units. All three centroids sit on the array's centre
-# (trim: six point-symmetric pairs and three units whose sum balances). Top plates (m4) of Cin
-# and Cf join in row bars (xp); each trim unit's top plate leaves through the channel beside it
-# and the gap between two dummies. Dummies tie their top plate to their own m3 plate.
+# One array a side: 11 columns x 11 rows of 1 um units (cap_mim_m3_1, Cu). Each column is one m3
+# strip, the bottom plate of its units: topp for ten columns, outp for the middle one (Cf). The
+# strips stand 1.2 um apart (capm.2b), so that no top-plate wire runs over a bottom plate that it
+# does not belong to: xp crosses each strip only over its own units. Rows 1..9 are joined on m4
+# bars (xp) across all eleven columns, which end on an m4 spine right of the array (it goes on to
+# the core); bars 1 and 9 also reach left to two stubs that feed the switch strips' left halves.
+# Rows 0 and 10 are the exit rows: each of their units in columns 0..3 and 7..10
+# leaves straight out of the array on an m4 stub to the switch strip beyond, where its landing
+# carries the trim unit's own node tp (or xp, for one fixed unit of Cin); columns 4..6 of those
+# rows sit on short bars, linked down the streets beside them to the next bar, so that Cf is
+# eleven bar units and its strip can rise to the outputs with no xp wire beside it. Every unit
+# carries the same wiring between its plates (a bar unit's bar, an exit unit's stub and its m4
+# across the capm, tuned to the same coupling), so that Cin, Cf and each trim step stay integer
+# multiples of one unit. The topp strips are joined under the array by an m1 rail in the gap
+# between rows 5 and 6 (it passes under Cf's strip). Cin's and Cf's centroids sit on the array's
+# centre by symmetry; the trim units are point-symmetric pairs (code 2m at the top, 2m + 1
+# opposite it at the bottom).
 
-PU, PF = 1.84, 2.48    # unit pitch; pitch across the Cf column (its plate 1.2 from the other)
-EXT = 0.45             # m3 plate past the dummies, under their top-plate vias
-TRIM = {0: (0, 10), 1: (10, 0), 2: (1, 10), 3: (9, 0), 4: (3, 10), 5: (7, 0), 6: (4, 10), 7: (6, 0),
-        8: (9, 10), 9: (1, 0), 10: (10, 10), 11: (0, 0), 12: (7, 10), 13: (8, 0), 14: (0, 5)}
-
-
-def ax(c):
-    """Left edge of column c's units (c = -1..11)."""
-    return c * PU if c <= 4 else (4 * PU + PF if c == 5 else 4 * PU + 2 * PF + (c - 6) * PU)
-
-
-def ay(r):
-    return r * PU
-
-
-def gap_x(c):
-    """Centre of the gap left of column c."""
-    return (ax(c - 1) + 1 + ax(c)) / 2
+PU = 1.84              # unit pitch along a strip (capm 0.84 apart on one plate); the Cc arrays' too
+PX = 2.48              # strip pitch: bottom plates 1.2 apart (capm.2b)
+NR = NC = 11
+CF_COL = 5
+TRIM = {0: (3, 10), 1: (7, 0), 2: (7, 10), 3: (3, 0), 4: (2, 10), 5: (8, 0), 6: (8, 10), 7: (2, 0),
+        8: (1, 10), 9: (9, 0), 10: (9, 10), 11: (1, 0), 12: (10, 10), 13: (0, 0), 14: (0, 10)}
+FIXED = [(10, 0)]                                   # an exit-row unit of Cin: its stub lands on xp
+MINI = (4, 6)                                       # exit-row columns on the short bars
+EXIT_PAD = 0.0      # an exit unit's m4 across its capm, x + EXIT_PAD to x + 1 - EXIT_PAD: with it, the
+                    # stub's coupling to its own plate is a bar unit's (~0.19 fF, layout/caps.py)
 
 
 def mimu(pen, x, y):
-    """A 1 x 1 um unit: capm, four via3s, an m4 pad 0.73 square (1.11 um between two pads)."""
+    """A 1 x 1 um unit: capm, four via3s, an m4 pad 0.73 square (the Cc arrays' unit)."""
     pen.rect(CAPM, x, y, x + 1, y + 1)
     for vx in (0.3, 0.7):
         for vy in (0.3, 0.7):
@@ -522,72 +525,58 @@ def mimu(pen, x, y):
     pen.rect(M4, x + 0.135, y + 0.135, x + 0.865, y + 0.865)
 
 
-def gain_array(pen, y_top_exit, y_bot_exit):
+def gain_array(pen, y_top, y_bot):
     """One side's array in its own coordinates (unit (0, 0) at the origin; for the n side the pen
-    mirrors it). Returns the places where its nets leave: 'xp' (right, top, bottom), each trim
-    code's top plate, the Cf strip's top and the plate's outline."""
-    trim_at = {v: k for k, v in TRIM.items()}
-    assert sum(c for c, r in TRIM.values()) == 75 and sum(r for c, r in TRIM.values()) == 75
-    ring_ = range(-1, 12)
-    x_lo, x_hi = ax(-1) - 0.14 - EXT, ax(11) + 1.14 + EXT
-    y_lo, y_hi = ay(-1) - 1.34 - 0.6, ay(11) + 1.14 + EXT
-    # m3: the top-plate net's plate with a slot for the Cf strip, which leaves at the top
-    slot = (ax(5) - 1.34, ax(5) + 2.34)
-    pen.rect(M3, x_lo, y_lo, slot[0], y_hi)
-    pen.rect(M3, slot[1], y_lo, x_hi, y_hi)
-    pen.rect(M3, x_lo, y_lo, x_hi, ay(-1) - 1.34)
-    pen.rect(M3, ax(5) - 0.14, ay(-1) - 0.14 - EXT, ax(5) + 1.14, y_hi)
-    for c in ring_:
-        for r in ring_:
-            x, y = ax(c), ay(r)
-            mimu(pen, x, y)
-            if c in (-1, 11) or r in (-1, 11):   # dummy: top plate onto its own m3
-                if r == -1:
-                    vx, vy = x + 0.5, y - 0.24
-                elif r == 11:
-                    vx, vy = x + 0.5, y + 1.24
-                else:
-                    vx, vy = (x - 0.24 if c == -1 else x + 1.24), y + 0.5
-                pen.rect(M4, min(vx, x + 0.5) - 0.17, min(vy, y + 0.5) - 0.17, max(vx, x + 0.5) + 0.17,
-                         max(vy, y + 0.5) + 0.17)
-                via3(pen, vx, vy)
-    # xp: row bars (rows 1..9), rows 0 and 10 linked to their neighbours
-    for r in range(1, 10):
-        cs = [c for c in range(11) if (c, r) not in trim_at]
-        pen.rect(M4, ax(cs[0]) + 0.3, ay(r) + 0.3, ax(cs[-1]) + 0.7, ay(r) + 0.7)
-    for c in (4, 6):   # two spines over the slot join the bars
-        pen.rect(M4, gap_x(c) - 0.17, ay(1) + 0.3, gap_x(c) + 0.17, ay(9) + 0.7)
-    for r, rn in ((0, 1), (10, 9)):
-        for c in range(11):
-            if (c, r) not in trim_at:
-                pen.rect(M4, ax(c) + 0.33, min(ay(r), ay(rn)) + 0.5, ax(c) + 0.67, max(ay(r), ay(rn)) + 0.5)
-    out = {"trim": {}, "x_lo": x_lo, "x_hi": x_hi, "y_lo": y_lo, "y_hi": y_hi}
-
-    def leave(c, r, y_exit):    # from unit (c, r) of row 0 or 10 through the gap on its left
-        yc = ay(r) + 1.42 if r == 10 else ay(r) - 0.42
-        xg = gap_x(c)
-        pen.rect(M4, ax(c) + 0.33, min(ay(r) + 0.5, yc) - 0.17, ax(c) + 0.67, max(ay(r) + 0.5, yc) + 0.17)
-        pen.rect(M4, xg - 0.17, yc - 0.17, ax(c) + 0.67, yc + 0.17)
-        pen.rect(M4, xg - 0.17, min(yc, y_exit), xg + 0.17, max(yc, y_exit))
-        return xg
-
-    for k, (c, r) in TRIM.items():
-        if r in (0, 10):
-            out["trim"][k] = (leave(c, r, y_top_exit if r == 10 else y_bot_exit), y_top_exit if r == 10 else y_bot_exit)
-    # the middle unit of the left column leaves to the left through channel 5/6
-    yc = ay(5) + 1.42
-    pen.rect(M4, ax(0) + 0.33, ay(5) + 0.5, ax(0) + 0.67, yc + 0.17)
-    out["trim"][14] = (x_lo - 0.5, y_top_exit)
-    pen.rect(M4, x_lo - 0.67, yc - 0.17, ax(0) + 0.67, yc + 0.17)
-    pen.rect(M4, x_lo - 0.67, yc - 0.17, x_lo - 0.33, y_top_exit)
-    # xp leaves at the top and bottom (Cf units, gap 4/5) and to the right (channel 5/6)
-    out["xp_top"] = (leave(5, 10, y_top_exit), y_top_exit)
-    out["xp_bot"] = (leave(5, 0, y_bot_exit), y_bot_exit)
-    pen.rect(M4, ax(10) + 0.33, ay(5) + 0.5, ax(10) + 0.67, yc + 0.17)
-    pen.rect(M4, ax(10) + 0.33, yc - 0.17, x_hi + 0.5, yc + 0.17)
-    out["xp_right"] = (x_hi + 0.5, yc)
-    out["cf"] = (ax(5) + 0.5, y_hi)
-    return out
+    mirrors it); y_top, y_bot: the lines where the exit stubs land on m3 (the switch strips').
+    Returns each exit row's landings [(x, code or None for xp)], the right spine's x, the bars'
+    y, the Cf strip's top and a place on topp's plate for its label."""
+    free = {(c, r) for c in range(NC) for r in (0, NR - 1) if c not in (MINI[0], CF_COL, MINI[1])}
+    assert set(TRIM.values()) | set(FIXED) == free and len(TRIM) + len(FIXED) == len(free)
+    X = [c * PX for c in range(NC)]
+    Y = [r * PU for r in range(NR)]
+    x_sp = (X[0] - 0.14 - 1.2 - 0.17, X[-1] + 1.14 + 1.2 + 0.17)  # spines, as far out as strips are apart
+    for x in X:
+        pen.rect(M3, x - 0.14, -0.14, x + 1.14, Y[-1] + 1.14)
+    exits = {r: [(x_sp[0], None)] for r in (0, NR - 1)}
+    code = {v: k for k, v in TRIM.items()}
+    for c, x in enumerate(X):
+        for r, y in enumerate(Y):
+            pen.rect(CAPM, x, y, x + 1, y + 1)
+            if r not in exits or c in (MINI[0], CF_COL, MINI[1]):
+                via3(pen, x + 0.3, y + 0.5)           # a bar unit: two via3s along the bar
+                via3(pen, x + 0.7, y + 0.5)
+                continue
+            via3(pen, x + 0.5, y + 0.3)               # an exit unit: two via3s along its stub, which
+            via3(pen, x + 0.5, y + 0.7)               # leaves straight out to its landing
+            ye = y_top if r else y_bot
+            pen.rect(M4, x + 0.33, min(y + 0.13, ye - 0.17), x + 0.67, max(y + 0.87, ye + 0.17))
+            pen.rect(M4, x + EXIT_PAD, y + 0.33, x + 1 - EXIT_PAD, y + 0.67)
+            exits[r].append((x + 0.5, code.get((c, r))))
+    for r, y in enumerate(Y):
+        if r not in exits:                            # bars 1 and 9 on to the left spine's stubs
+            xa = x_sp[0] - 0.17 if r in (1, NR - 2) else X[0] - 0.74
+            pen.rect(M4, xa, y + 0.33, x_sp[1] + 0.17, y + 0.67)
+            continue
+        # the short bar over columns 4..6, on a link down the street each side to the next bar
+        xa, xb = X[MINI[0]] - 0.74, X[MINI[1]] + 1.74
+        pen.rect(M4, xa - 0.17, y + 0.33, xb + 0.17, y + 0.67)
+        yn = Y[1 if r == 0 else NR - 2]
+        for x in (xa, xb):
+            pen.rect(M4, x - 0.17, min(y, yn) + 0.33, x + 0.17, max(y, yn) + 0.67)
+    # the right spine joins the bars; the left one only feeds the switch strips' left halves
+    pen.rect(M4, x_sp[1] - 0.17, y_bot - 0.17, x_sp[1] + 0.17, y_top + 0.17)
+    pen.rect(M4, x_sp[0] - 0.17, y_bot - 0.17, x_sp[0] + 0.17, Y[1] + 0.67)
+    pen.rect(M4, x_sp[0] - 0.17, Y[NR - 2] + 0.33, x_sp[0] + 0.17, y_top + 0.17)
+    for r in exits:
+        exits[r].append((x_sp[1], None))
+    # topp: an m1 rail in the gap between rows 5 and 6, a via stack on each topp strip
+    y_r = Y[5] + 1.42
+    for c, x in enumerate(X):
+        if c != CF_COL:
+            stack(pen, x + 0.5, y_r, top=M3)
+    pen.rect(M1, X[0] + 0.37, y_r - 0.1, X[-1] + 0.63, y_r + 0.1)
+    return dict(top=sorted(exits[NR - 1]), bot=sorted(exits[0]), spine=x_sp[1], bars=[y + 0.5 for y in Y[1:-1]],
+                cf=(X[CF_COL] + 0.5, Y[-1] + 1.14), topp=(X[0] + 0.5, Y[4] + 1.42))
 
 
 # ---- logic and trim switches -------------------------------------------------------------------
@@ -676,12 +665,15 @@ SW_Y0 = 1.9         # trim switch row (local: 0 is the line of the m3 landings u
 BUS_Y0, BUS_P = 6.6, 0.64
 
 
-def trim_strip(pen, units, x_xp, inv_x0=None, x_end=0.0, x_far=None):
+def trim_strip(pen, slots, inv_x0=None, x_end=0.0, x_far=None, cut=None):
     """The trim switches of one array edge, in coordinates whose y = 0 is the line where the array's
-    top-plate wires land on m3 (+y away from the array). units: [(x, k)] where trim code k's wire
-    lands; x_xp: where xp lands. Each unit [xp | tc | tp | tcb | vcm] (lvt 0.42/0.15, gate pads
-    outward) sits over its landing. Draws the m4 bus above (vss, vdd, vcm, tc and tcb of each k)
-    from the left end to x_end, and, from inv_x0, the inverters tc -> tcb. Returns the bus's y."""
+    exit stubs land on m3 (+y away from the array). slots: [(x, k)] where an exit lands: trim code
+    k's top plate, or xp (k None), which drops to the strip's xp track. Each trim unit
+    [xp | tc | tp | tcb | vcm] (lvt 0.42/0.15, gate pads outward) sits over its landing, so that
+    every tp is wired alike. The xp track is cut either side of x = cut (where Cf's strip rises).
+    Draws the m4 bus above (vss, vdd, vcm, tc and tcb of each k) from the left end to x_end,
+    and, from inv_x0, the inverters tc -> tcb. Returns the bus's y and its left end."""
+    units = [(x, k) for x, k in slots if k is not None]
     ks = [k for _, k in units]
     names = ["vss", "vdd", "vcm"] + [f"{n}{k}" for k in sorted(ks) for n in ("tc", "tcb")]
     yb = {n: BUS_Y0 + i * BUS_P for i, n in enumerate(names)}
@@ -691,7 +683,7 @@ def trim_strip(pen, units, x_xp, inv_x0=None, x_end=0.0, x_far=None):
     yv = yt + 0.5                       # gate risers start here
     xs = sorted(x for x, _ in units)
     x_lo = (inv_x0 - 3.6) if inv_x0 is not None else xs[0] - 1.9
-    x_hi = xs[-1] + 1.6
+    x_hi = max(x for x, _ in slots) + 1.6
     x_bus = x_lo if x_far is None else x_far
     for x, k in units:
         frow(pen, x - 0.585, y0, 0.42, 0.15, ["xp", "tp", "vcm"], [f"tc{k}", f"tcb{k}"], ("xp", "vcm"), (),
@@ -706,11 +698,16 @@ def trim_strip(pen, units, x_xp, inv_x0=None, x_end=0.0, x_far=None):
             stack(pen, xr, yv, top=M3)
             pen.rect(M3, xr - 0.17, yv, xr + 0.17, yb[net])
             via3t(pen, xr, yb[net])
-    track(pen, xs[0] - 0.8, x_hi, y0 - SD0)                    # xp
-    track(pen, xs[0] - 0.8, x_hi, y0 - SD0 - TPITCH)           # vcm
-    pen.rect(M3, x_xp - 0.17, -0.19, x_xp + 0.17, y0 - SD0)    # xp from the array
-    via3t(pen, x_xp, 0.0)
-    via2t(pen, x_xp, y0 - SD0)
+    x_tr = min(x for x, _ in slots) - 0.8
+    spans = [(x_tr, x_hi)] if cut is None else [(x_tr, cut - 1.5), (cut + 1.5, x_hi)]
+    for xa, xb in spans:
+        track(pen, xa, xb, y0 - SD0)                           # xp
+    track(pen, x_tr, x_hi, y0 - SD0 - TPITCH)                  # vcm
+    for x, k in slots:
+        if k is None:                                          # xp from the array
+            pen.rect(M3, x - 0.17, -0.19, x + 0.17, y0 - SD0)
+            via3t(pen, x, 0.0)
+            via2t(pen, x, y0 - SD0)
     xv = x_hi - 0.4                                            # vcm from the bus
     via2t(pen, xv, y0 - SD0 - TPITCH)
     pen.rect(M3, xv - 0.17, y0 - SD0 - TPITCH, xv + 0.17, yb["vcm"])
@@ -820,14 +817,16 @@ def core(cell):
     y0p = min(pair[-1]["yg"]["xp"], pair[-1]["yg"]["xn"]) - G0       # the last row's diffusion top
     mid.rect(LVTN, -16.735 - 0.18, tail[0]["yg"]["cmc"] - G0 - 0.5 - 0.18, 16.735 + 0.18, y0p + 0.18)
     # nmos cascodes: 20 units 0.5/0.5 a side, the n side the p side's mirror image (gate vcn); the
-    # output tracks nearest the row, the drains of the pair under them (the pair's top gate track
-    # faces dp and dn, not the outputs)
+    # output tracks nearest the row, the drains of the pair under them a free track further (0.56 um
+    # from the outputs', which halves their side coupling), so that the pair's top gate track faces
+    # dp and dn, not the outputs
     ncas = {1: [], -1: []}
     for _ in range(4):
-        y0 = cur.place(0.5, 2, 1)
+        y0 = cur.place(0.5, 3, 1)
         for s, (src, drn) in ((1, ("dp", "outp")), (-1, ("dn", "outn"))):
             sd = [drn if k % 2 == 0 else src for k in range(21)]
-            ncas[s].append(frow(Pen(cell, s), -16.59, y0, 0.5, 0.5, sd, ["vcn"] * 20, (drn, src), ("vcn",)))
+            ncas[s].append(frow(Pen(cell, s), -16.59, y0, 0.5, 0.5, sd, ["vcn"] * 20,
+                                {drn: y0 - SD0, src: y0 - SD0 - 2 * TPITCH}, ("vcn",)))
         track(mid, -0.7, 0.7, ncas[1][-1]["yg"]["vcn"])
     y_ring_n = cur.y + 0.45
     ring(mid, -xr, 0, xr, y_ring_n, "p", cuts=(y_cut_n,))
@@ -906,6 +905,18 @@ def fingers(w, wmax=2.5):
     return nf, snap(w / nf)
 
 
+def hop(pen, x, ya, yb):
+    """An m3 riser from ya to yb that crosses the input's m2 track (PTRK xp) on m4. The lines that
+    rise beside the reset switches (vbn on the p side, rst and rstb on the n side only) cross xp or
+    xn a level higher: rst and rstb leave their step's charge on xn alone, 0.07 -> 0.06 fC net."""
+    lo, hi = PTRK["xp"] - 0.625, PTRK["xp"] + 0.625
+    trunk(pen, x, ya, lo + 0.19)
+    via3t(pen, x, lo)
+    pen.rect(M4, x - 0.17, lo - 0.17, x + 0.17, hi + 0.17)
+    via3t(pen, x, hi)
+    trunk(pen, x, hi - 0.19, yb)
+
+
 def ctrl_block(cell, s, y0, y_ub):
     """One side's reset switches in coordinates whose y = 0 is the block's vss rail: input reset
     (xp to vr) and output reset (outp to vcm) transmission gates, nmos below (gate rst) and pmos
@@ -916,8 +927,9 @@ def ctrl_block(cell, s, y0, y_ub):
     pp = Pen(cell, s, 0, y0 + 20.0, -1)            # the pmos row, drawn upside down
     sz = sizes("x")
     side = "p" if s == 1 else "n"
-    nsw = [(f"xsin{side}n", ["xp", "vr"]), (f"xso{side}{side}n", ["outp", "vcm"])]
-    psw = [(f"xsin{side}p", ["xp", "vr"]), (f"xso{side}{side}p", ["outp", "vcm"])]
+    # the outer strips are vr and vcm, so that the input's and output's strips never face
+    nsw = [(f"xsin{side}n", ["vr", "xp"]), (f"xso{side}{side}n", ["vcm", "outp"])]
+    psw = [(f"xsin{side}p", ["vr", "xp"]), (f"xso{side}{side}p", ["vcm", "outp"])]
     if s == 1:
         nsw.append(("xscm", ["cmc", "vbn"]))
 
@@ -947,13 +959,13 @@ def ctrl_block(cell, s, y0, y_ub):
     x_l = min(nx[-1][0], px[-1][0])
     x_inv = x_l - 1.5
     x_r = RISE["vdd"] + 0.4
-    for net, y in NTRK.items():
+    for net, y in NTRK.items():                      # xp and vr: no further than the input switch
         if net in ("cmc", "vbn") and s == -1:
             continue
-        track(p, nx[-1][0] - 0.2, RISE[net] + 0.2, y)
+        track(p, (nx[0][0] if net in ("xp", "vr") else nx[-1][0]) - 0.2, RISE[net] + 0.2, y)
         via2t(p, RISE[net], y)
     for net, y in PTRK.items():
-        track(p, px[-1][0] - 0.2, RISE[net] + 0.2, y)
+        track(p, (px[0][0] if net in ("xp", "vr") else px[-1][0]) - 0.2, RISE[net] + 0.2, y)
         via2t(p, RISE[net], y)
     for net in ("xp", "vr", "outp", "vcm"):
         trunk(p, RISE[net], NTRK[net] - 0.17, PTRK[net] + 0.17)
@@ -983,13 +995,16 @@ def ctrl_block(cell, s, y0, y_ub):
         via3t(p, x_inv + 0.685, y_ub["rstb"])
         p.label(M2, x_inv - 0.2, Y_RST, "rst")
         for net in ("cmc", "vbn"):
-            trunk(p, RISE[net], NTRK[net] - 0.17, y_ub["vbn"] + 0.19 if net == "vbn" else NTRK[net] + 0.17)
+            if net == "vbn":
+                hop(p, RISE[net], NTRK[net] - 0.17, y_ub["vbn"] + 0.19)
+            else:
+                trunk(p, RISE[net], NTRK[net] - 0.17, NTRK[net] + 0.17)
         via3t(p, RISE["vbn"], y_ub["vbn"])
     else:
-        trunk(p, RISE["vbn"], Y_RST - 0.17, y_ub["rst"] + 0.19)            # (free on this side)
+        hop(p, RISE["vbn"], Y_RST - 0.17, y_ub["rst"] + 0.19)              # (free on this side)
         via2t(p, RISE["vbn"], Y_RST)
         via3t(p, RISE["vbn"], y_ub["rst"])
-        trunk(p, RISE["cmc"], Y_RSTB - 0.17, y_ub["rstb"] + 0.19)
+        hop(p, RISE["cmc"], Y_RSTB - 0.17, y_ub["rstb"] + 0.19)
         via2t(p, RISE["cmc"], Y_RSTB)
         via3t(p, RISE["cmc"], y_ub["rstb"])
     trunk(p, RISE["vr"], PTRK["vr"], y_ub["vr"] + 0.19)
@@ -1055,21 +1070,27 @@ def bias(cell, y_ub):
         return {n: y0 - SD0 - i * TPITCH for i, n in enumerate(nets)}
 
     yr0, yr1 = 77.0, 87.7                       # p+ ring
-    # N1: tail-unit mirror devices (lvt 0.5, gate vbn): xmb2 (4, on rb), xmb1 (diode), xsu2 (4),
-    # xmt2 (replica tail), xmnd (L = 1, the vcp sink)
+    sz = sizes("xm")
+    kb2, nb1, npb = (int(sz[i].get("m", 1)) for i in ("xmb2", "xmb1", "xmpb"))
+    # N1: tail-unit mirror devices (lvt 0.5, gate vbn): xmb2 (K units, on rb), xmb1 (the vbn diode,
+    # nb1 units), xsu2 (4), xmt2 (replica tail), xmnd (L = 1, the vcp sink); 0.6 um apart
     y0 = 80.6
-    n1 = [(-61.4, 0.5, 0.5, ["rb", "pa", "rb", "pa", "rb"], ["vbn"] * 4, True),
-          (-57.35, 0.5, 0.5, ["vss", "vbn"], ["vbn"], True),
-          (-55.67, 0.5, 0.5, ["vss", "su", "vss", "su", "vss"], ["vbn"] * 4, True),
-          (-51.62, 0.5, 0.5, ["vss", "s2"], ["vbn"], True),
-          (-49.94, 0.5, 1.0, ["vss", "vcp"], ["vbn"], True)]
+    n1, x = [], -61.4
+    for sd, g, l in ((["rb" if k % 2 == 0 else "pa" for k in range(kb2 + 1)], ["vbn"] * kb2, 0.5),
+                     (["vss" if k % 2 == 0 else "vbn" for k in range(nb1 + 1)], ["vbn"] * nb1, 0.5),
+                     (["vss", "su", "vss", "su", "vss"], ["vbn"] * 4, 0.5),
+                     (["vss", "s2"], ["vbn"], 0.5),
+                     (["vss", "vcp"], ["vbn"], 1.0)):
+        n1.append((x, 0.5, l, sd, g, True))
+        x += SD + len(g) * (SD + l) + 0.6
+    x_n1 = x - 0.6                              # the row's right end
     t = dev_row(p, y0, n1, sdt(y0, ["rb", "pa", "vss", "vbn", "su", "s2", "vcp"]), {"vbn": y0 + 0.835}, x_to)
     add(t)
     t = dict(t[:-1])
     track(p, x_to, SLOT["vcp"] + 0.2, t["vcp"])
     via2t(p, SLOT["vcp"], t["vcp"])
-    p.rect(LVTN, -61.58, y0 - 0.18, -48.18, y0 + 0.68)
-    p.rect(NSDM, -61.525, y0 - 0.125, -48.235, y0 + 0.625)
+    p.rect(LVTN, -61.58, y0 - 0.18, x_n1 + 0.18, y0 + 0.68)
+    p.rect(NSDM, -61.525, y0 - 0.125, x_n1 + 0.125, y0 + 0.625)
     # N2: xmir (vr diode), xmi2 (replica input), xsu3 (start-up), xmcw (vcn diode, L = 8)
     y0 = 84.86
     n2 = [(-61.4, 0.8, 0.18, ["vs0", "vr"], ["vr"], True),
@@ -1096,16 +1117,18 @@ def bias(cell, y_ub):
             return {n: 200.0 - v for n, v in d.items()}
         return [(n, 200.0 - v) for n, v in d]
 
-    # P1: the mirror (gate pa): xmpa + xmpb on one diffusion, xmpr, xmpc (L = 1)
+    # P1: the mirror (gate pa): xmpa + xmpb (npb units) on one diffusion, xmpr, xmpc (L = 1)
     y0 = 91.12                                  # diffusion bottom (global)
-    p1 = [(-61.4, 0.75, 0.5, ["pa", "vdd", "vbn"], ["pa", "pa"], False),
-          (-58.93, 0.75, 0.5, ["vr", "vdd"], ["pa"], False),
-          (-57.25, 0.75, 1.0, ["vcn", "vdd"], ["pa"], False)]
+    dx = (npb - 1) * (SD + 0.5)
+    p1 = [(-61.4, 0.75, 0.5, ["pa", "vdd"] + ["vbn" if k % 2 == 0 else "vdd" for k in range(npb)],
+           ["pa"] * (npb + 1), False),
+          (-58.93 + dx, 0.75, 0.5, ["vr", "vdd"], ["pa"], False),
+          (-57.25 + dx, 0.75, 1.0, ["vcn", "vdd"], ["pa"], False)]
     top = y0 + 0.75
     tr = {n: top + SD0 + i * TPITCH for i, n in enumerate(["pa", "vdd", "vbn", "vr", "vcn"])}
     t = dev_row(pf, 200.0 - top, p1, flip(tr), flip({"pa": y0 - G0}), x_to, ("vdd",))
     add(flip(t))
-    p.rect(PSDM, -61.525, y0 - 0.125, -55.545, top + 0.125)
+    p.rect(PSDM, -61.525, y0 - 0.125, -55.545 + dx, top + 0.125)
     # P2: xmpd (vcp diode, L = 6), xmpc2 + xmp2 (replica cascode and load) on one diffusion
     y0 = 97.2
     p2 = [(-61.4, 1.5, 6.0, ["vdd", "vcp"], ["vcp"], False),
@@ -1148,11 +1171,18 @@ def bias(cell, y_ub):
     stack(p, BTR["vdd"], yn0 + 0.145, top=M3)
     trunk(p, BTR["vdd"], y_ub["vdd"] - 0.19, yn0 + 0.3)
     via3t(p, BTR["vdd"], y_ub["vdd"])
-    # Rb (152 um) and Rs (340 um) of n+ diffusion in straight 0.42 um segments under the top bus,
-    # in their own p+ ring; their far ends on the ring (vss), their first ends up the trunks
-    rr0, rr1 = 43.5, 56.3
-    ring(p, -69.2, rr0, -31.0, rr1, "p")
-    for n, step, cnt, l in (("vs0", -0.69, 34, 10.0), ("rb", 0.69, 16, 9.5)):
+    # Rs (340 um) and Rb (268 um) of n+ diffusion in straight 0.42 um segments, each in a p+ ring of
+    # its own: Rs under the top bus, Rb between the reset block's Cc array and the bias block (its
+    # ring tied to the bias block's p+ ring); their far ends on the ring (vss), their first ends up
+    # the trunks
+    rb_l = sizes("xrb")["xrb"]["l"]
+    assert abs(rb_l - 20 * 13.4) < 1e-6, "Rb is drawn as 20 segments of 13.4 um"
+    res = (("vs0", -0.69, 34, 10.0, (-69.2, 43.5, -31.0, 56.3)),
+           ("rb", -0.69, 20, 13.4, (-58.81, 60.0, -43.5, 76.2)))
+    m1b = 76.2 - 0.145
+    p.rect(M1, -52.13, m1b - 0.13, -51.87, yr0 + 0.145 + 0.13)              # Rb's ring onto the bias ring
+    for n, step, cnt, l, (rx0, rr0, rx1, rr1) in res:
+        ring(p, rx0, rr0, rx1, rr1, "p")
         (x0, y0), (x1, y1) = res_meander(p, BTR[n], step, cnt, l, rr1 - 0.29 - 0.27 - 0.2, ())
         pen_ = p
         pen_.square(MCON, x0, y0, 0.17)
@@ -1205,10 +1235,11 @@ KICKS = [("xkcm", "cmc", "ampb"), ("xkcn", "vcn", "amp"), ("xkcp", "vcp", "ampb"
 X_VR, X_VBN = -23.95, -23.3   # (mirrored to the n side) risers from the decaps' gate tracks to the upper bus
 
 
-def decaps(cell, y_ub, y_tb):
+def decaps(cell, y_ub, y_tb, taken=None):
     """The five decoupling MOS capacitors (gate on the line, the rest on the supply) under the n
     side's top bus: nmos in a p+ ring, pmos in an n+ ring, gate tracks out to the channel trunks
-    (vcn, vcp, vbp) and to risers up to the upper bus (vbn, vr)."""
+    (vcn, vcp, vbp) and to risers up to the upper bus (vbn, vr). taken: {net: [y]} of the core's
+    via2s on those trunks; a gate track that lands within 0.45 um of one shares its via."""
     p = Pen(cell)
     sz = sizes("xd")
     y0, x = 44.2, 40.0
@@ -1234,14 +1265,16 @@ def decaps(cell, y_ub, y_tb):
             x = r["x1"] + 0.9
         ring(p, x_ring, 43.5, x - 0.3, rt, "p" if kind == "n" else "n")
         yt = y_tb["vss" if kind == "n" else "vdd"]                           # clear of the Cf strip
-        stack(p, x_ring + 2.2, 43.5 + 0.145, top=M3)
-        p.rect(M3, x_ring + 2.03, min(yt, 43.645) - 0.36, x_ring + 2.37, max(yt, 43.645) + 0.36)
-        via3t(p, x_ring + 2.2, yt)
+        xv = x_ring + 1.2                     # the ring onto its bus track, clear of the Cf strip's riser
+        stack(p, xv, 43.5 + 0.145, top=M3)
+        p.rect(M3, xv - 0.17, min(yt, 43.645) - 0.36, xv + 0.17, max(yt, 43.645) + 0.36)
+        via3t(p, xv, yt)
         x = x - 0.3 + 0.66 + 0.6
     for g, y in gt.items():
         xa = SLOT[g] if g in SLOT else (X_VR if g == "vr" else X_VBN)
         track(p, -xa - 0.2, spans[g][1] + 0.2, y)
-        via2t(p, -xa, y)
+        if not any(abs(y - v) < 0.45 for v in (taken or {}).get(g, ())):
+            via2t(p, -xa, y)
         if g in ("vr", "vbn"):
             trunk(p, -xa, y - 0.17, y_ub[g] + 0.19)
             via3t(p, -xa, y_ub[g])
@@ -1294,15 +1327,19 @@ def mgs_resamp(lib):
     capacitors; the bias, its decoupling and the kick capacitors on top."""
     cell = lib.new_cell("mgs_resamp")
     co = core(cell)
-    ox, oy, y_te, y_be = -49.6, 14.1, 22.83, -4.5
+    # the switch strips' landing lines at oy + y_te and oy + y_be; the array centred between them
+    # (its exit stubs alike top and bottom), its spine under the reset block's xp riser
+    oy, y_te, y_be = 14.1, 22.83, -4.5
+    oa = snap(oy + (y_te + y_be) / 2 - ((NR - 1) * PU + 1) / 2)
+    ox = RISE["xp"] - ((NC - 1) * PX + 2.51)
+    inv_x0, x_far = -13.28, -16.88          # the p side's inverters and the buses' left end (local x)
     arr = {}
     for s in (1, -1):
-        arr[s] = a = gain_array(Pen(cell, s, ox, oy), y_te, y_be)
-        top = [(x, k) for k, (x, y) in a["trim"].items() if y == y_te]
-        bot = [(x, k) for k, (x, y) in a["trim"].items() if y == y_be]
-        bt, xt = trim_strip(Pen(cell, s, ox, oy + y_te), top, a["xp_top"][0], -16.6 if s == 1 else None, -ox, -20.2)
-        bb, xb = trim_strip(Pen(cell, s, ox, oy + y_be, -1), bot, a["xp_bot"][0], -16.6 if s == 1 else None, -ox, -20.2)
-        Pen(cell, s, ox, oy).label(M3, a["x_lo"] + 0.3, a["y_lo"] + 0.3, "topp" if s == 1 else "topn")
+        arr[s] = a = gain_array(Pen(cell, s, ox, oa), oy + y_te - oa, oy + y_be - oa)
+        bt, xt = trim_strip(Pen(cell, s, ox, oy + y_te), a["top"], inv_x0 if s == 1 else None, -ox, x_far,
+                            cut=a["cf"][0])
+        bb, xb = trim_strip(Pen(cell, s, ox, oy + y_be, -1), a["bot"], inv_x0 if s == 1 else None, -ox, x_far)
+        Pen(cell, s, ox, oa).label(M3, *a["topp"], "topp" if s == 1 else "topn")
         if s == 1:
             tb = {n: oy + y_te + v for n, v in bt.items()}        # the buses' tracks, global y
             bbus = {n: oy + y_be - v for n, v in bb.items()}
@@ -1314,7 +1351,7 @@ def mgs_resamp(lib):
                 if n.startswith("tc"):
                     p.label(M4, ox + xb + 0.3, bbus[n], n)
             for i, n in enumerate(("vss", "vdd", "vcm")):     # the two buses joined at the left edge
-                x = ox - 18.7 - 0.65 * i
+                x = ox + x_far + 1.5 - 0.65 * i
                 trunk(p, x, bbus[n] - 0.19, tb[n] + 0.19)
                 via3t(p, x, bbus[n])
                 via3t(p, x, tb[n])
@@ -1329,7 +1366,7 @@ def mgs_resamp(lib):
         p.rect(M3, -17.67, y - 0.36, -17.33, y + 0.36)
         stack(p, -co["xr"] + 0.145, tb["vdd"])
     # core gate tracks out to the channel trunks (drawn once the blocks above are placed)
-    chan = {}
+    chan, chan_hi = {}, {}
     for s in (1, -1):
         p = Pen(cell, s)
         rows = {"cmc": [r["yg"]["cmc"] for r in co["tail"]],
@@ -1345,6 +1382,7 @@ def mgs_resamp(lib):
                 track(p, x - 0.2, -1.0, y)
                 via2t(p, x, y)
             chan[(s, net)] = min(ys) - 0.17
+            chan_hi[(s, net)] = max(ys) + 0.17
         # xp: the array's right exit (m4) onto a trunk joining the pair rows' xp tracks
         xn = "xp" if s == 1 else "xn"
         ys = [r["yg"][xn] for r in co["pair"]]
@@ -1352,15 +1390,15 @@ def mgs_resamp(lib):
             track(p, -11.0, -10.0, y)
             via2t(p, -10.8, y)
         trunk(p, -10.8, min(ys) - 0.17, max(ys) + 0.17)
-        xe, ye = arr[s]["xp_right"]
-        p.rect(M4, xe + ox - 0.5, oy + ye - 0.17, -10.63, oy + ye + 0.17)
-        via3t(p, -10.8, oy + ye)
+        ye = oa + arr[s]["bars"][4]                  # row 5's bar, on from the spine to the trunk
+        p.rect(M4, ox + arr[s]["spine"], ye - 0.17, -10.63, ye + 0.17)
+        via3t(p, -10.8, ye)
         p.label(M3, -10.8, ys[0], xn)
     # reset switches, CMFB capacitors, the outputs
     y_cb = 57.2
     y_ub = {n: 15.6 + i * BUS_P for i, n in enumerate(UBUS)}
-    y_out = 56.0
-    x_cf = ox + ax(5) + 0.5
+    y_out = 57.0                                      # a micron clear of the top bus's last track
+    x_cf = ox + arr[1]["cf"][0]
     ctl = {s: ctrl_block(cell, s, y_cb, y_ub) for s in (1, -1)}
     # the Cc arrays' centre: their capm 1.44 um clear of the inverters' input risers (capm.11)
     xc = min(c["xin"] for c in ctl.values()) - 0.17 - 1.44 - 1.42
@@ -1368,7 +1406,7 @@ def mgs_resamp(lib):
         p = Pen(cell, s)
         out, xn = ("outp", "xp") if s == 1 else ("outn", "xn")
         x4, y4 = cc_array(p, xc, 57.5)                  # clear of the inverters' risers
-        p.rect(M3, x_cf - 0.25, oy + arr[s]["y_hi"] - 0.5, x_cf + 0.25, 57.5)         # Cf strip up
+        p.rect(M3, x_cf - 0.25, oa + arr[s]["cf"][1] - 0.5, x_cf + 0.25, 57.5)       # Cf strip up
         p.rect(M3, xc + 1.4, 57.36, x_cf + 0.25, 57.9)                                 # into Cc's plate
         via3t(p, x_cf, y_out)
         p.rect(M4, x_cf - 0.17, y_out - 0.17, -11.83, y_out + 0.17)                  # to the core
@@ -1400,12 +1438,15 @@ def mgs_resamp(lib):
         trunk(p, x, tb[n] - 0.19, yub[n] + 0.19)
         via3t(p, x, tb[n])
         via3t(p, x, yub[n])
-    stack(p, -46.3, 43.5 + 0.145, top=M3)                 # the resistors' ring onto the bus's vss
-    p.rect(M3, -46.47, tb["vss"] - 0.19, -46.13, tb["vss"] + 0.53)
-    via3t(p, -46.3, tb["vss"])
+    xr = ox + PX * MINI[0] + 0.5                          # the resistors' ring onto the bus's vss, over
+    stack(p, xr, 43.5 + 0.145, top=M3)                    # the fixed unit's landing (no gate riser there)
+    p.rect(M3, xr - 0.17, tb["vss"] - 0.19, xr + 0.17, tb["vss"] + 0.53)
+    via3t(p, xr, tb["vss"])
     p.label(M3, SLOT["cmc"], 30.0, "cmc")
     bi = bias(cell, yub)
-    gt = decaps(cell, yub, tb)
+    gt = decaps(cell, yub, tb, {"vcn": [r["yg"]["vcn"] for r in co["ncas"][-1]],
+                                "vcp": [r["yg"]["vcp"] for r in co["pcas"][-1]],
+                                "vbp": [r["yg"]["vbp"] for r in co["loads"]]})
     for net in ("vcn", "vcp", "vbp"):
         chan[(-1, net)] = min(chan[(-1, net)], gt[net] - 0.17)
     y_amp, y_ampb = 78.0, 77.5
@@ -1422,7 +1463,7 @@ def mgs_resamp(lib):
     for net in ("cmc", "vcn", "vcp", "vbp"):
         tops[(-1, net)] = strap[net] + 0.19
     for (s, net), lo in chan.items():
-        trunk(Pen(cell, s), SLOT[net], lo, tops[(s, net)])
+        trunk(Pen(cell, s), SLOT[net], lo, max(tops[(s, net)], chan_hi[(s, net)]))
     Pen(cell, -1).label(M3, SLOT["ampb"], chan[(-1, "ampb")] + 1.0, "ampb")
     for net, y in (("amp", y_amp), ("ampb", y_ampb)):
         via2t(Pen(cell, -1), SLOT[net], y)

@@ -13,12 +13,14 @@
 * see the same switch parasitics on both paths and the conversion path (sa/sb) and the
 * calibration path (sc/sb) differ only in which identical switch closes [O-r3].
 * Far plates (MIM c1, metal 3) sit on vcm; the unit's top plate (c0) is the switched node.
-* Cef = 66 Cu. With Cdac 256, Cs 40, 3*Cef 198, the amplifier's Cin (95 fixed + 15 trim) and
-* ~60 Cu of device capacitance on each top plate, Gt = Ctot/Cef_eff ~ 9.4, which puts the
-* amplifier's mid-trim Cin_active/Cf*(1 + 1/(beta*A)) near 104 Cu with Cf = 11 Cu: the middle of
-* the 100..107 Cu window in which 15 trim units of 1 Cu give steps <= 1% and a span >= 14% of
-* the target gain (docs/notes.md, trim window; calib at tt and ff_hot with Cef = 64 gave steps
-* 0.92..1.01% and a span of 13.9..14.1%, the window's upper edge).
+* Cef = 69 Cu. k = G*Cef_eff/Ctot must reach 1 in the middle of the trim: with the drawn
+* amplifier (its extraction carries ~0.19 fF of wiring on every unit and xp wiring beside Cin and
+* Cf) Cef = 66 left k at 0.970 between codes 7 and 8 and the span at 13.72% (calib at tt on the
+* extraction); 69 moves every k by +2.9% (Cef_eff +4.3%, Ctot +1.3%), which centres the trim and
+* scales the steps (0.93..0.96%) and the span (~14.1%) with it. First cut: 66, set on the
+* schematic so that the amplifier's mid-trim Cin_active/Cf*(1 + 1/(beta*A)) sat in the
+* 100..107 Cu window where 15 units of 1 Cu give steps <= 1% and a span >= 14% (docs/notes.md,
+* trim window).
 
 * ---- logic (static CMOS; size/inverter.csv FO4 ~50 ps at tt) ----
 .subckt mgs_efcaps_inv vdd vss a y wn=0.42
@@ -57,7 +59,7 @@ XI2 vdd vss gp gn mgs_efcaps_inv wn=1.68
 *     with tau ~0.45 ns at ss_cold and the single crossed Cef with ~0.9 ns: 1 LSB of injected
 *     charge is within 0.04 LSB at the MSB decision 3.1 ns later, and settled for the LSBs.
 .subckt mgs_efcaps_unit vdd vss vcm amp top topx wrn wrp cln clp stn stp crn crp
-XC q vcm sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=66 mult=66
+XC q vcm sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=69 mult=69
 XSw q amp wrn wrp vdd vss mgs_efcaps_tg w=3
 XSc q vcm cln clp vdd vss mgs_efcaps_tg w=1
 XSs q top stn stp vdd vss mgs_efcaps_tg w=3

@@ -15,8 +15,9 @@
 * Capacitors: cap_mim_m3_1 1 x 1 um units (Cu = 2.645 fF) wherever a ratio counts, bottom plate c1
 *          on the driven, low-impedance node (top-plate net, output, amp/ampb), top plate c0 on the
 *          amplifier side, so the bottom plate's parasitic stays off xp and cmc.
-* Operating point at tt (amplifying): ~127 uA a side (255 uA core), static bias 9.0 uA; average
-*          power 210 uW over a 100 ns frame with amp on for 40.6 ns (benches/resamp.sp).
+* Operating point at tt (amplifying): ~127 uA a side (255 uA core), static bias 21.2 uA; average
+*          power 239 uW on the drawn amplifier's extraction over a 100 ns frame with amp on for
+*          40.6 ns (benches/resamp.sp; 218 uW with the first cut's 9.0 uA bias).
 
 .subckt mgs_resamp_inv vdd vss a y
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -154,19 +155,26 @@ xkcp vcp ampb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xkcn vcn amp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xkvr vr amp sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
 
-* ---- static bias (always on: 9.0 uA, 16 uW at tt) ------------------------------------------------
+* ---- static bias (always on: 21.2 uA, 38 uW at tt) -----------------------------------------------
 * Kept on so that no line has to come up in the 3.1 ns between amp rise and rst fall; the lines
 * carry MOS decoupling against the amp-edge kicks. Core current over corners (tt = 255 uA):
-* ss_cold -15%, ss_hot +7%, ff_cold -10%, ff_hot +10%; static 7.9 (ss_cold) to 10.1 uA (ff_hot).
-* Reference: beta multiplier of tail units (K = 4) with Rb (n+ diffusion, ~42 kohm) under the K
+* ss_cold -15%, ss_hot +7%, ff_cold -10%, ff_hot +10%.
+* Reference: beta multiplier of tail units (K = 16) with Rb (n+ diffusion, ~77 kohm) under the K
 * side. Rb in n+ diffusion (120 ohm/sq, +1.4e-3/K, +-10%) rather than poly: the
 * multiplier's T/Rb then rises ~13% from -40 C to 85 C instead of ~40%, which keeps the current up
 * at ss_cold (poly Rb gave -30% there and 0.64% of settling error).
+* Mismatch: vbn sets both the tail's unit current and, through the multiplier, IU itself, so a Vt
+* error of the vbn diode counts twice; with one diode unit and K = 4 (IU*Rb = 72 mV) 10 mV moved IU
+* by 15% and a tail unit's current by 14% more, and a die 1.3 sigma out starved the core (k -25%
+* on the extraction, docs/notes.md). K = 16 doubles IU*Rb (128 mV: 8% for 10 mV), and the vbn
+* diode is 8 tail units fed by 8 mirror units at IU each (sigma(Vt)/2.8, 7 IU more static
+* current); Rb 152 -> 268 um keeps IU (vbn 0.612 V at tt, within 2.1 mV at the four other corners).
 xmpa pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xmb2 pa vbn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrb rb vss vss sky130_fd_pr__res_generic_nd w=0.42 l=152
-xmpb vbn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xmb1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2 pa vbn rb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Rb: 20 segments of 13.4 um in the layout
+xrb rb vss vss sky130_fd_pr__res_generic_nd w=0.42 l=268
+xmpb vbn pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.5 m=8 mult=8 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xmb1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * start-up: a weak pull-up (four long pfets in series, ~0.2 uA) on su; once vbn is up four tail units
 * hold su near 0 and xsu3 is off. Starts from a 1 us supply ramp at all five corners.
 xsu1a su vss su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42

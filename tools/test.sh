@@ -34,8 +34,8 @@ for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml|signoff/managedgainsar.toml) continue ;; esac
   drawn+=("$cfg")
 done
-main_jobs=$(( jobs - ${#drawn[@]} ))
-[ "$main_jobs" -ge 1 ] || main_jobs=1
+# the drawn blocks' runs take a few minutes; the converter's takes every core for most of the run
+main_jobs=$jobs
 
 pids=()
 for cfg in "${drawn[@]}"; do

@@ -12,6 +12,9 @@ out=build/ctrl/cosim
 bash benches/ctrl/build_cosim.sh "$out" >/dev/null
 sed "s#MGS_CTRL_SO#$PWD/$out/mgs_ctrl_cosim.so#" benches/lib/ctrl_xspice.inc >"$out/ctrl_xspice.inc"
 cp benches/ctrl/cosim_smoke.spice "$out/"
+# the digital clock's edges for the deck's 460 ns (benches/lib/mgs.py, clock_source, does the same)
+awk 'BEGIN { print "0.0 0s"; for (k = 0; k < 80; k++) { t = 3.155e-9 + k * 6.25e-9;
+  printf "%.6e 1s\n%.6e 0s\n", t, t + 3.125e-9 } }' >"$out/clk_edges.txt"
 (cd "$out" && ngspice -b cosim_smoke.spice) >"$out/smoke.log" 2>&1 || {
   tail -30 "$out/smoke.log" >&2
   echo "cosim_smoke: ngspice failed" >&2

@@ -12,7 +12,10 @@ ctrl cosim smoke: mgs_ctrl in d_cosim converting four frames against a behaviour
 .param vdd=1.8
 .include ctrl_xspice.inc
 
-vclk clk 0 pulse(0 {vdd} 3.125n 20p 20p 3.105n 6.25n)
+* the clock, a digital node (benches/lib/ctrl_xspice.inc): edges at 3.155 ns + k 6.25 ns, falling
+* 3.125 ns later, from clk_edges.txt (written by benches/ctrl/cosim_smoke.sh)
+aclk [clk] clk_src
+.model clk_src d_source(input_file="clk_edges.txt")
 vrst rst_n 0 pwl(0 0 20n 0 20.02n {vdd})
 vcal cal_start 0 0
 vtc3 tc_code3 0 {vdd}

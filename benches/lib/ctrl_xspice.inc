@@ -5,7 +5,9 @@
 * path of the shared library that `bash benches/ctrl/build_cosim.sh OUTDIR` builds
 * (OUTDIR/mgs_ctrl_cosim.so), e.g. sed "s#MGS_CTRL_SO#$PWD/build/ctrl/cosim/mgs_ctrl_cosim.so#".
 *
-* Inputs are analog nodes read against {vdd}/2; outputs are analog nodes driven to 0 or {vdd}
+* clk is a digital node: the bench drives it with a digital clock (benches/lib/mgs.py,
+* clock_source), so that the analog solver does not stop at clock edges that move no output.
+* The other inputs are analog nodes read against {vdd}/2; outputs are analog nodes driven to 0 or {vdd}
 * (the netlist parameter vdd, so the levels follow the corner's supply) by ideal sources
 * referred to ground: no vdd/vss ports are needed.
 *
@@ -26,13 +28,13 @@
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid cal_done cal_err
 
 * analog inputs to digital, threshold at half the supply
-ain [clk rst_n cal_start cmp_p cmp_n tc_code3 tc_code2 tc_code1 tc_code0]
-+ [d_clk d_rst_n d_cal_start d_cmp_p d_cmp_n d_tc_code3 d_tc_code2 d_tc_code1 d_tc_code0]
+ain [rst_n cal_start cmp_p cmp_n tc_code3 tc_code2 tc_code1 tc_code0]
++ [d_rst_n d_cal_start d_cmp_p d_cmp_n d_tc_code3 d_tc_code2 d_tc_code1 d_tc_code0]
 + mgs_ctrl_in
 .model mgs_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 
 * the controller (Verilator), 20 ps from an input event to its output events
-actrl [d_clk d_rst_n d_cal_start d_cmp_p d_cmp_n d_tc_code3 d_tc_code2 d_tc_code1 d_tc_code0]
+actrl [clk d_rst_n d_cal_start d_cmp_p d_cmp_n d_tc_code3 d_tc_code2 d_tc_code1 d_tc_code0]
 + [d_smp d_rst_top d_cmp_clk d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal d_s3 d_s2 d_s1 d_s0
 +  d_f1 d_f0 d_clr d_chg2 d_chg1 d_chg0 d_sa2 d_sa1 d_sa0 d_sb2 d_sb1 d_sb0 d_sc2 d_sc1 d_sc0
 +  d_amp_rst d_amp_en d_tc14 d_tc13 d_tc12 d_tc11 d_tc10 d_tc9 d_tc8 d_tc7 d_tc6 d_tc5 d_tc4

@@ -68,10 +68,10 @@ def deck(setup, fr, title, inject=()):
         t = {"pre": fr.edge(m, 0, True) - 0.2e-9, "end": fr.edge(m, 9) - 0.2e-9,
              "amp": fr.edge(m, 10) - 0.1e-9, "rst": fr.edge(m, 15) - 0.1e-9}
         for key, tt in t.items():
-            meas.append(f"meas tran f{m}_{key} find vd at={tt:.5e}")
+            meas.append(f"meas tran f{m}_{key} find vd at={tt:.9e}")
         w = f["write"]
         if w is not None:
-            meas.append(f"meas tran f{m}_slot find vs{w} at={fr.edge(m, 15) + 2e-9:.5e}")
+            meas.append(f"meas tran f{m}_slot find vs{w} at={fr.edge(m, 15) + 2e-9:.9e}")
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst $&f{m}_slot")
         else:
             meas.append(f"echo ROW {m} $&f{m}_pre $&f{m}_end $&f{m}_amp $&f{m}_rst 0")
@@ -79,12 +79,12 @@ def deck(setup, fr, title, inject=()):
     for i, m in enumerate(inject):
         ta, tb = fr.edge(m, 2), fr.edge(m, 6)
         t1 = fr.edge(m, 3)
-        pulse = f"pulse(0 {I_INJ:.4g} {t1:.5e} 20p 20p {T_INJ - 20e-12:.5e} 1)"
+        pulse = f"pulse(0 {I_INJ:.4g} {t1:.9e} 20p 20p {T_INJ - 20e-12:.9e} 1)"
         src += [f"Iinjp{i} 0 xcore.topp {pulse}", f"Iinjn{i} xcore.topn 0 {pulse}",
                 f"Iinjq{i} 0 xcore.xef.xs2.xup1.q {pulse}"]
-        meas += [f"meas tran j{m}_d0 find vd at={ta:.5e}", f"meas tran j{m}_d1 find vd at={tb:.5e}",
-                 f"meas tran j{m}_q0 find v(xcore.xef.xs2.xup1.q) at={ta:.5e}",
-                 f"meas tran j{m}_q1 find v(xcore.xef.xs2.xup1.q) at={tb:.5e}",
+        meas += [f"meas tran j{m}_d0 find vd at={ta:.9e}", f"meas tran j{m}_d1 find vd at={tb:.9e}",
+                 f"meas tran j{m}_q0 find v(xcore.xef.xs2.xup1.q) at={ta:.9e}",
+                 f"meas tran j{m}_q1 find v(xcore.xef.xs2.xup1.q) at={tb:.9e}",
                  f"echo INJ {m} $&j{m}_d0 $&j{m}_d1 $&j{m}_q0 $&j{m}_q1"]
     body = f"""Vdd vdd 0 {setup.vdd}
 Vrp vrefp 0 {p['vrefp']}
@@ -102,7 +102,7 @@ Cl2 cmp_n 0 5f
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn) v(xcore.xef.xs0.xup1.q) v(xcore.xef.xs0.xun1.q) v(xcore.xef.xs1.xup1.q) v(xcore.xef.xs1.xun1.q) v(xcore.xef.xs2.xup1.q) v(xcore.xef.xs2.xun1.q) i(vdd)
-tran 0.1n {t_end:.5e} 0 1n
+tran 0.1n {t_end:.9e} 0 1n
 let vd = v(xcore.topp) - v(xcore.topn)
 let vs0 = v(xcore.xef.xs0.xup1.q) - v(xcore.xef.xs0.xun1.q)
 let vs1 = v(xcore.xef.xs1.xup1.q) - v(xcore.xef.xs1.xun1.q)
@@ -111,8 +111,10 @@ let vs2 = v(xcore.xef.xs2.xup1.q) - v(xcore.xef.xs2.xun1.q)
 .endc
 .end
 """
-    # KLU: a direct solver for the large transient (the same solution, faster; kit notes)
-    return setup.preamble(title, core=True) + ".options klu\n" + body
+    # KLU: a direct solver for the large transient (the same solution, faster; kit notes).
+    # reltol 3e-4: calib at tt gave every k within 2e-4 of the run at 1e-4 (the steps within
+    # 0.01% of the target) in 0.69x of the time (docs/notes.md, wall times)
+    return setup.preamble(title, core=True, reltol="3e-4") + ".options klu\n" + body
 
 
 def injected(out, inject):

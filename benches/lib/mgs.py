@@ -24,7 +24,7 @@ TEDGE = 50e-12          # control edges
 # The stated start-up time: from the supply reaching its value to the residue amplifier's bias
 # within 2% of its operating point at every corner (the resamp_startup row's limit). The adc
 # bench holds the controller in reset this long after its power-up ramp.
-STARTUP = 1.5e-6
+STARTUP = 2.0e-6
 # ngspice start-up lines for SKY130 (multi-finger devices take the kit's bins only in hsa mode)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -33,6 +33,28 @@ CORNERS = {
     "tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.7, -40), "ss_hot": ("ss", 1.7, 85),
     "ff_cold": ("ff", 1.9, -40), "ff_hot": ("ff", 1.9, 85),
 }
+
+
+def clock_source(workdir, t_end):
+    """The 160 MHz clock of the d_cosim controller as a digital source (XSPICE d_source reading a
+    list of edges written into `workdir`), on the digital node clk of mgs_ctrl_xspice.
+
+    Edges: rising at 3.155 ns + k*6.25 ns, falling 3.125 ns later, where the analog pulse of the
+    first cut (0 to vdd, 20 ps edges from 3.125 ns) crossed vdd/2 plus its input bridge's 20 ps.
+    The analog core never sees clk, only the controller's outputs, so the conversion is the same;
+    an analog clock made the solver stop at each of its edges, which cost 1.4 minutes per
+    microsecond of the start-up hold, when no output of the controller moves (docs/notes.md).
+    Returns the deck lines."""
+    path = os.path.join(workdir, "clk_edges.txt")
+    t = 3.155e-9
+    lines = ["* clk edges (benches/lib/mgs.py clock_source): time state", "0.0 0s"]
+    while t < t_end + TCLK:
+        lines += [f"{t:.6e} 1s", f"{t + THALF:.6e} 0s"]
+        t += TCLK
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    return f"""aclk [clk] mgs_clk_src
+.model mgs_clk_src d_source(input_file="{path}")"""
 
 
 def fail(msg):
@@ -226,6 +248,6 @@ class Frames:
                     seq.append((t + TEDGE, v))
                 level = v
             seq.append((t_end + TFRAME, level))
-            body = " ".join(f"{t:.5e} {v:.4g}" for t, v in seq)
+            body = " ".join(f"{t:.9e} {v:.4g}" for t, v in seq)
             lines.append(f"V{name} {name} 0 pwl({body})")
         return "\n".join(lines) + "\n", t_end

@@ -9,9 +9,14 @@ NTF = (1 - z^-1)^2 when the in-band EF coefficient k = G*Cef/Ctot is 1. Its targ
 at least 62 dB in a 625 kHz band (OSR 8) for 1.6 Vpp differential full scale. The conversion
 controller is synthesisable SystemVerilog.
 
-This is the first cut (issue 2): every block exists as transistors and converts at the typical
-corner; the trim search, the Python model, the drawn core, the controller's flow and the second
-channel are still to come (signoff/pending lists them).
+Every block is transistors; the comparator and the residue amplifier are drawn (layout/core.py,
+gdstk) and every bench that uses them simulates the netlists extracted from their layout. The
+whole converter runs from power-up at all five corners of the specification in CI. The trim
+search, the Python model, the controller's flow, the datasheet and the second channel are still
+to come; signoff/pending lists them with every row not met yet.
+
+Power-up: hold `rst_n` low for the stated start-up time, 2 us after the supply is up (the residue
+amplifier's bias lines within 2% of their operating point at every corner: row resamp_lines).
 
 ## Block diagram
 
@@ -26,7 +31,7 @@ channel are still to come (signoff/pending lists them).
                                              │    Cin 95+15 trim Cu, Cf 11 Cu, │
                                              │    telescopic, SC CMFB          ▼
                                              └─── mgs_efcaps: 3 slots x {2Cef, Cef} x 2 sides,
-                                                  Cef = 66 Cu; 2Cef*r(n-1) straight,
+                                                  Cef = 69 Cu; 2Cef*r(n-1) straight,
                                                   Cef*r(n-2) crossed
 ```
 
@@ -71,11 +76,13 @@ its own table in `build/signoff/managedgainsar/spec/table.md`.
 | command | what it does |
 |---|---|
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their lvt devices (gm/ID, gm/gds, fT against VGS and L), an inverter FO4 table and a switch on-resistance table, written to size/*.csv |
-| `make sim CORNER=tt` (`VDD=`, `TEMP=`) | the whole converter on transistors for 64 conversions, the controller in ngspice's d_cosim under Verilator (benches/adc.py): power, DC error, top-plate common mode |
+| `make sim CORNER=tt` (`VDD=`, `TEMP=`) | the whole converter on transistors (schematic) from power-up for 64 conversions, the controller in ngspice's d_cosim under Verilator (benches/adc.py): power, DC error, top-plate common mode, the amplifier's settling in place; CI runs the same bench for 21 conversions on the extracted core |
 | `make calib CORNER=ff TEMP=85` | k at all 16 trim codes on transistors (benches/calib.py); the trim search is not built yet |
 | `make ctrl` | the controller's RTL bench under Verilator |
 | `make lint` | the controller through Verilator's lint and Yosys (read_slang, synth) |
-| `make gds`, `make model`, `make long` | not built yet: they say so and exit non-zero |
+| `make gds` | the gdstk script (build/gds/*.gds), the amplifier's merged extraction, then `signoff run` on each drawn block's configuration (DRC, LVS, extraction, its row) |
+| `make layout` | the GDS and the merged extraction only |
+| `make model`, `make long` | not built yet: they say so and exit non-zero |
 | `make test` | the sign-off: every signoff configuration, then the pending list |
 
 `make test` is the test command (`.ci/run` installs what it needs and calls it).
@@ -83,16 +90,31 @@ its own table in `build/signoff/managedgainsar/spec/table.md`.
 ## Sign-off
 
 The project needs the `signoff` command (on the machine's PATH; `signoff help`). `make test`
-runs `signoff run signoff/managedgainsar.toml`, which simulates every bench at every corner of
-the specification and judges the specification's locked rows (signoff/managedgainsar.limits.toml,
-an equal copy of the locked file) and the project's own rows. Only a last line of
+builds the drawn core and runs `signoff run` on every configuration: signoff/managedgainsar.toml
+simulates every bench at every corner of the specification and judges the specification's
+locked rows (signoff/managedgainsar.limits.toml, an equal copy of the locked file) and the
+project's own rows; signoff/mgs_comp.toml and signoff/mgs_resamp.toml hold the drawn blocks. Only a last line of
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on
 signoff/pending, the one list of what is not met (with its best figure) or not built yet.
+
+## Drawn core
+
+| block | area | devices extracted (merged) | signoff |
+|---|---|---|---|
+| mgs_comp | AREA_COMP | 25 | signoff/mgs_comp.toml: DRC (Magic, KLayout), LVS, extraction, comp_delay_drawn |
+| mgs_resamp | AREA_RESAMP | 190 (1427 unmerged) | signoff/mgs_resamp.toml: DRC, LVS, extraction, resamp_noise_drawn |
+
+![mgs_comp](docs/layout_mgs_comp.png) ![mgs_resamp](docs/layout_mgs_resamp.png)
+
+The amplifier's 80-unit arrays would extract as about 1400 devices; layout/extract.py writes a
+merged extraction (parallel units as one device with `m = mult = N`, so that an array's mismatch
+stays the array's) which signoff checks against the schematic and the benches simulate.
 
 ## Layout of the repository
 
 `spice/` the blocks, one subcircuit a file · `rtl/` the controller · `benches/` decks and bench
 scripts (`benches/lib/` their shared parts, `benches/ctrl/` the RTL bench and the d_cosim build)
-· `size/` the sweeps and their tables · `signoff/` configuration, locked limits, pending ·
-`tests/faults/` deliberate test bugs that signoff plants · `docs/` notes (failures, decisions,
-runs, wall times) and the review table.
+· `layout/` the gdstk script of the drawn core, its merged extraction and its plot · `size/` the
+sweeps and their tables · `signoff/` configurations, locked limits, pending · `tests/faults/`
+deliberate test bugs that signoff plants · `docs/` notes (failures, decisions, runs, wall times),
+the review table and the layout plots.

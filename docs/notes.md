@@ -112,7 +112,7 @@ long runs. Figures name the run that made them (section "Runs").
   at tt; scratch start-up deck at tt, ss_cold and ff_hot) and about 1 us to recover from (1).
   Fix: the bench starts from power-up (the supply, the references and vcm ramp from zero in
   10 ns, so no operating point is taken with floating nodes) and holds the controller in reset
-  for the stated start-up time (1.5 us) before the first frame; the decoupling is a quarter of
+  for the stated start-up time (2 us: 1.5 us at first, raised when the drawn amplifier's lines took 1.85 us at ss_hot) before the first frame; the decoupling is a quarter of
   the first cut's (the kick-compensation caps carry the edge charge), which brings every line
   within 2% in 1.0..1.2 us at tt, ss_cold and ff_hot with the power unchanged (210.5 uW at tt).
   Variants tried (resamp bench and the start-up deck, scratch copies, 2026-12-21 01:00..01:15):
@@ -143,6 +143,107 @@ long runs. Figures name the run that made them (section "Runs").
   at c9 fall: 0.10 mV of it was still on xp - xn when the reset opened (waveforms of 9
   conversions at ss_cold, 02:26), against 0.01 mV when b0 was kept. Fix: 10 um + 10 um (tau
   0.95 ns, 0.15% left).
+
+- **Settling with the real slot load.** With the amplifier's benches loading it with mgs_efcaps
+  itself (review F-5) instead of a typed 3 Cef behind an ideal 1 kohm, the settling error at
+  30 ns rose from 0.37% to 0.59% at ss_cold and from 0.42% to 0.64% at ss_hot (schematic,
+  `signoff sim ... resamp`, 2026-12-21 02:10..03:40), and to 0.99% at ss_cold on the drawn
+  amplifier's extraction (04:20). Cause: each Cef unit sits behind its own 3 um write switch
+  (~5.7 kohm at ss_cold), the write bus carries the junctions of 18 write switches a side, and the
+  drawing adds wiring on the outputs and 31 fF between xp and topp, which lowers the feedback
+  factor. Open: on the pending list (resamp_settling).
+- **The amplifier's offset in place.** The slot's voltage at zero residue spreads by 3 sigma =
+  157 mV over 8 samples at tt (in place referred to the top plates: 16.6 mV), against a core
+  offset of sigma 2.84 mV (1.25x the Pelgrom estimate of its pair, 2.27 mV). Cause: nothing in the
+  amplifier cancels its offset (inputs reset to vr, outputs to vcm), and the bias's reference,
+  mirror and replica devices are single units (sigma(Vt) 10..14 mV each): over 8 samples vr moved
+  0.70..0.94 V, vcn 0.92..1.26 V, vcp 0.30..0.57 V, the output common mode at 30 ns -126..+86 mV
+  and G down to 8.82 (scratch run of the offset deck, 8 samples at tt). Open: arrays (m = mult)
+  in the bias cost static current against the 220 uW budget (resamp_power is 218 uW on the
+  extraction); an offset-storing reset, a larger pair or the search's smaller step are the other
+  ways (pending: resamp_offset_slot, resamp_offset_in).
+- **First loop-gain run read 34 deg of margin.** ngspice's `@c[capacitance]` of an `m=` instance
+  already includes m, and the deck multiplied by m again. Fix: read the capacitance alone.
+- **The offset deck's Newton search diverged.** The DC output was read from the AC plot. Fix:
+  read it in the operating point's plot before the `ac`.
+- **`meas max` over a window past the run's end gave 0 with no error (ngspice 45).** Fix: the
+  decks check that the transient reached its end before any measure.
+- **The loop deck with mismatch.** Its DC paths hold xp and xn at one level, so a sample's offset
+  is not corrected and the loop gain read 4.6..33.5 dB over 8 samples. Fix: its rows take no
+  samples; the deck's header says it is valid at the nominal draw.
+- **The amplifier's deck became about four times slower** (539..731 s a corner against
+  146..208 s) with mgs_efcaps as its load: the efcaps' ~240 devices; KLU gave no gain.
+
+- **k collapses on the drawn amplifier with mismatch.** kspread at tt on the extraction, 8
+  samples: samples 2 and 5 read k(0) - 1 = -24.6% and -19.5%, k(15) - 1 = -16.6% and -4.5% (the
+  others -11.7..-7.3% and +2.8..+7.0%; `signoff sim ... kspread --corner tt --samples 8`,
+  2026-12-21 06:58); the first CI run of this issue had two such samples too. The schematic's 16
+  samples (06:52) were all inside -9.7..+10.3% (other draws: the extraction's devices differ).
+  Cause, found by re-running sample 2's deck with one group of devices made mismatch-free at a
+  time (tt, 07:09..07:36): the single-unit vbn diode xmb1. Its threshold error counts twice: it
+  sets the tail units' current directly (gm/ID ~14: 14% for 10 mV) and, inside the beta
+  multiplier (K = 4), the unit current itself (15% for 10 mV). In sample 2 the unit current was
+  36% low (vs0 0.148 V against 0.231), vbn 61 mV low, the tail node at 0.14 V: the starved core
+  neither settles nor keeps its headroom. xmb1 alone mismatch-free gives -8.1% / +5.4% (no
+  mismatch at all: -7.5% / +6.6%); the one-unit replica that sets vbp is a smaller effect (made
+  mismatch-free: -20.4% / -11.3%). Fix: K = 16 (xmb2 16 units, Rb 152 -> 268 um of n+ diffusion
+  to keep the unit current; vbn within 2.1 mV of before at every corner), which halves the
+  multiplier's sensitivity, and the vbn diode xmb1 and its mirror xmpb 8 units each (+7 unit
+  currents: static bias 9.0 -> 21.2 uA at tt). kspread on the new extraction, 8 samples at tt
+  (07:43..07:52): k(0) - 1 = -7.99..-7.62%, k(15) - 1 = +6.19..+6.55%, every sample inside. Its
+  cost is the amplifier's power row (attempts below).
+
+Layout (the comparator and the residue amplifier, layout/core.py; each line: what failed, its
+cause, its fix):
+- LVS: the comparator's output nfets at W = 2 against W = 1: their sizes were read as the
+  latch's; drawn at W = 1.
+- poly.2: the tail's gate end 0.085 um from the pair's gate bar; the pair moved up 0.285 um.
+- ct.2/mcon.2 at the rings' corners: the vertical sides' mcons ran into the horizontal sides';
+  they stop 0.2 um short of the corners.
+- ct.4 on the 4 um strips: the mcon column spanned the diffusion, the li only the licons; mcons
+  placed within the li.
+- via.1a_b: two via1s overlapped where the xn bus crossed the MIM drop; one via.
+- LVS, tail split in two: the tail strip stopped 0.06 um short of the pair's centre strip; extended.
+- Magic LU.2/LU.3 in the amplifier: diffusion more than 15 um from a tap in the 33 um core rows;
+  a tap strip across each core ring.
+- met2.5, licon.7, li.5, difftap.3, licon.14/licon.9, met3.3d, capm.2b_a: ends, contacts and
+  landings a few tens of nm short of their rule; each moved to its rule.
+- nsdm/psdm overlap: the decoupling rings drawn with the wrong tap kind; swapped.
+- LVS, the bias pmos drains open: the track list was keyed by net, so a net with a drain and a
+  gate track lost one; a list.
+- LVS, outn shorted to vss, vbp shorted to vdd, rst open on the n side: supply stacks landed on
+  a Cf strip and a load row's vbp track, a bus ended short of a resized inverter; moved, removed,
+  lengthened.
+- Extracted amplifier: four floating m2 stubs made capacitor-only nodes, the operating point
+  failed at gmin 1e-15 and the noise read 474 uV at ff_cold; rows draw only their own nets'
+  tracks and layout/extract.py refuses such nets.
+- m3 spacing: a p-side link drawn with the mirrored pen beside the n side's trunks; explicit pen.
+- Magic's `ext2spice merge aggressive` writes M = N without mult, one unit's junction areas and
+  leaves MIM units unmerged, and gives a shorted dummy the whole net's junction area;
+  layout/extract.py adds mult = N, the array's mean areas, merges MIM units and gives dummies
+  their own strips.
+- 15 fF between xp and xn from the pair's adjacent gate tracks: a cs shield track between them
+  and the gate and drain tracks alternating row to row (5.4 fF).
+- **The drawn trim steps were unequal (0.59..1.26% against 0.955..0.973% on the schematic) and
+  the gain 5% low.** Calib at tt on the first drawing's extraction (2026-12-21 04:00): each trim
+  unit's top-plate wire took its own path over the one m3 plate shared by Cin and the trim units
+  (0.65..1.68 fF of tp to topp a unit, 28% spread), and the xp bars added 31 fF to Cin and 4.7 fF
+  to Cf. Fix: each column's bottom plate is a strip of its own, 1.2 um from the next; xp bars
+  cross a strip only over its own units; every trim unit leaves on an identical straight stub
+  with its switches over the landing (0.191..0.194 fF a unit); Cf's end units on short bars. Now
+  xp-topp 19.2 fF and xp-outp 2.4 fF, of which all but 1.1 fF and 0.33 fF is the same 0.19 fF on
+  every unit, so the ratios stay integer; steps 0.905..0.931% at tt (layout/caps.py reads the
+  couplings from the merged extraction). Separate m3 islands per unit at 1.84 um pitch fail
+  capm.2b (KLayout) and capm.11 (Magic), hence strips at 2.48 um.
+- **The trim centre and span on the drawing.** With equal steps the drawn amplifier left k at
+  0.970 between codes 7 and 8 and the span at 13.72% at tt: the 0.19 fF on every unit also loads
+  the top plates, which the CDAC (still a schematic) does not match. Fix: Cef from 66 to 69 Cu,
+  which moves every k by +2.9% and scales the steps and the span with it.
+- Layout, second round: outn and tcb0 shorted to vss by via stacks of the decoupling and bias
+  rings (moved); an xp landing left of its track (track starts at the first landing); short-bar
+  links ending short of bar 9 (45 against 41 capacitors in LVS; corrected); facing xp and outp
+  strips in the reset block (outer strips now vr and vcm: 0.18 fF left of 0.82); via2.1a_b from a
+  shared trunk (one via); a shield dip that shorted xn to a gate track (dropped).
 
 ## Decisions that change the plan
 
@@ -213,6 +314,51 @@ run). The difference is about
 20..25 fF of top-plate capacitance that the transient shows and the AC run does not, nearly
 the same at every capacitor corner; its cause is not found yet.
 
+**resamp_power (the amplifier at tt, at most 220 uW).** Met at 217.7 uW until the reference was
+made robust to mismatch (k collapse, above); each attempt on sample 2's kspread deck and CI's
+sample 7 (tt, 2026-12-21 07:27..07:40), with its power:
+1. K = 16 alone (no power): sample 2 still -15.7% / -5.5%, sample 7 -23.2% / -12.3%.
+2. xmb1 at 4 units and K = 16 (+8.6 uW, ~227 uW): sample 7 still -16.6% / -2.8%.
+3. xmb1 and xmpb at 8 units and K = 16 (+21 uW): every sample of kspread inside the trim range
+   (07:43..07:52), the amplifier at 238.9 uW (`signoff sim ... resamp --corner tt`, 07:52).
+Kept: a converter whose k can leave the trim range on one die in four is not a product; the
+converter's own power row (500 uW) is met. Not tried yet: the cascode-bias branches at a quarter
+of the unit current, smaller series switches (ampb drives ~0.25 pF, ~8 uW). Open, pending.
+
+**resamp_settling (0.5% at 30 ns, extracted).**
+1. The first cut's amplifier with a typed slot load: 0.33% at ss_cold, 0.38% at ss_hot (schematic).
+2. The real slot load (mgs_efcaps, review F-5): 0.59% / 0.64% (schematic), 0.99% at ss_cold on the
+   first drawing's extraction (2026-12-21 04:20).
+3. The drawing reworked (equal trim stubs, shield tracks) and Cef 66 -> 69 Cu: 1.32% at ss_hot,
+   0.45% at tt (07:05 tree, 08:21..08:29); with the robust reference 1.377% at ss_hot, 1.071% at
+   ss_cold, 0.462% at tt (07:52..08:04). The loop is not slower (resamp_loop at ss_cold:
+   24.4 MHz, 104.7 deg), so the error is the feedback factor (~78 fF of xp/xn wiring to AC
+   grounds) and the slow part of the step; more core current is closed by resamp_power. Open.
+
+**resamp_offset_in, resamp_offset_slot (3 sigma 12 mV and 110 mV over 8 samples).**
+1. The first drawing: 16.6 mV and 157 mV (2026-12-21 04:40).
+2. The arrays' mismatch written with mult (review F-1) and the core's offset checked against
+   Pelgrom: core sigma 2.84 mV (1.25x the pair's estimate); in place 16.8 / 153 mV (CI run).
+3. The reference made robust and the reset lines drawn symmetric about xp/xn (systematic slot
+   offset -1.92 -> -1.62 mV): 17.4 / 163 mV (`signoff sim ... resamp_offset --samples 8`,
+   08:05..08:15), core sigma 2.40 mV (1.06x Pelgrom): what is left is the input pair's own
+   random offset, times ~2.2 to the top plates. A larger pair (Cgs on xp costs settling) or an
+   offset-storing reset is needed. Open.
+
+**dc_error (0.1 LSB, adc at every corner, extracted).**
+1. Schematic: 0.00..0.05 LSB at all corners; on the first drawing 0.15..0.45 LSB (CI run).
+2. The amplifier's systematic slot offset (-0.5..-5.7 mV) read as the suspect; its reset lines
+   drawn symmetric (slot offset at tt -1.92 -> -1.62 mV, 0.17 mV at the top plates, ~0.07 LSB
+   at the input): 0.3 LSB at ff_cold (`signoff sim ... adc --corner ff_cold`, 08:04..08:20).
+   The amplifier's offset is too small to be the cause; the comparator's drawn kickback onto
+   the floating top plates is the next suspect. Open.
+
+**ef_paths_agree (+-0.3%).** -0.32% at ss_hot (CI run, Cef 66), -0.369% with Cef 69
+(`signoff sim ... efcoef --corner ss_hot`, 2026-12-21 07:00); the schematic's was within 0.02%.
+Reading: the slot keeps ~1.3% of its previous content where the amplifier settles worst
+(resamp_settling at ss_hot), and the two paths weight the slots' histories differently; it
+follows resamp_settling. Open.
+
 ## Runs
 
 - The first full sign-off run, `make test` on commit "Residue amplifier, its benches, trim
@@ -243,3 +389,17 @@ the same at every capacitor corner; its cause is not found yet.
   and ended SIGNOFF OPEN with exit 0. At 44 minutes the run sits at the 45-minute budget of review B-4: the adc bench
   must get faster before more benches are added (fewer devices in the CDAC's logic, or a
   shorter first settling).
+- Levers for CI found in this issue (each checked against the slower setting on the same
+  deck): the controller's clock as a digital source (benches/lib/mgs.py, clock_source) instead of
+  an analog pulse through a bridge: the 2 us start-up hold of the adc bench fell from 161 s to
+  29 s of analysis (9858 against 2134 time points, the same deck stopped at 2 us, tt,
+  2026-12-21 07:20), and 11 conversions from 600 s to 414 s with the same codes (power 269.0
+  against 266.2 uW: the coarser steps integrate the current spikes differently); reltol 3e-4 in
+  the k benches (calib at tt: every k within 2e-4 of the run at 1e-4, 663 s against 958 s); the
+  resamp deck's step ceiling 100 ps instead of 25 ps (ss_hot on the extraction: every figure to
+  0.05% of its value or 0.03 mV, 231 s against 687 s). Tried and dropped on the converter deck
+  (11 conversions, tt): the controller's output edges at 100 ps instead of 20 ps (no faster, one
+  code changed), method=gear (28637 time points against 22075, slower), trtol 20 (the same
+  22075 points: the frame's time points are set by the controller's edges and the comparator,
+  not by the truncation error). The whole converter costs ~30 s of one core a frame, k frames
+  ~6 s: the SAR's bit cycles (comparator and CDAC) are five sixths of it.

@@ -54,4 +54,4 @@ that holds each one now. Figures name their runs (docs/notes.md, "Runs").
 | F-5 benches repeat the core's wiring and a block's sizes | one source for the core's wiring and for Cef | benches/lib/kmeas.py (calib, efcoef) instantiates one mgs_core with held controls; resamp and resamp_noise load the amplifier with mgs_efcaps itself; efcoef measures the top reset's on-resistance | F5_STATUS |
 | F-6 extraction multiplies the devices | extracted benches fast enough for CI, mismatch of merged arrays | the drawn amplifier's merged extraction (parallel units merged, `m` with `mult`) is the netlist signoff simulates; device counts in docs/notes.md | F6_STATUS |
 | F-7 project files speak in issue numbers | the project's own terms | README, the review table, notes, comments and the configuration name "the second plan review, case N" | held: no issue number is left in the project's files |
-| F-8 the amplifier reaches its running state only after ~8 conversions | the amplifier ready for every judged conversion and for the search | cause found (operating point with floating nodes, and lines of 0.5..1.8 pF fed by 1 uA branches), fixed (power-up bench, decoupling a quarter); `adc` row resamp_inplace over every valid conversion at every corner; start-up time stated (1.5 us) and held by resamp_startup | F8_STATUS |
+| F-8 the amplifier reaches its running state only after ~8 conversions | the amplifier ready for every judged conversion and for the search | cause found (operating point with floating nodes, and lines of 0.5..1.8 pF fed by 1 uA branches), fixed (power-up bench, decoupling a quarter); `adc` row resamp_inplace over every valid conversion at every corner; start-up time stated (2 us) and held by resamp_startup | F8_STATUS |
