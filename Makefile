@@ -9,19 +9,28 @@ JOBS ?= $(shell nproc)
 DRAWN = signoff/mgs_comp.toml signoff/mgs_resamp.toml
 export CORNER VDD TEMP
 
-.PHONY: size sim calib ctrl gds layout model long test lint clean
+.PHONY: size sim calib trim ctrl ctrl_flow gds layout model long test lint clean
 
 size:                       ## gm/ID, gain, fT, delay and switch tables in size/
 	$(PYTHON) size/sweep.py
 
+# SEARCH=1: the trim search on transistors straight into a tone and an overload burst (review L-4)
 sim:                        ## the whole converter on transistors, 64 conversions, d_cosim controller
-	$(PYTHON) benches/adc.py
+	$(PYTHON) benches/$(if $(SEARCH),search_tone.py,adc.py)
 
-calib:                      ## k at all 16 trim codes on transistors (the search is not built yet)
+calib:                      ## the trim search on transistors: final code, conversions, gain error, code error
 	$(PYTHON) benches/calib.py
+
+trim:                       ## k at all 16 trim codes on transistors (steps, span, k at the search's step)
+	$(PYTHON) benches/trim.py
 
 ctrl:                       ## the controller's RTL bench under Verilator
 	bash benches/ctrl/run.sh
+
+# The controller through the stock OpenROAD flow (sky130hd) in build/ctrl_flow, 3 cores, ~8 min:
+# slack at ss and ff with 5% derates, the comparator loop, routing DRC, power at tt, area.
+ctrl_flow:
+	$(PYTHON) benches/ctrl_flow.py
 
 lint:                       ## the controller through Verilator's lint and Yosys (read_slang)
 	verilator --lint-only -Wall rtl/mgs_ctrl.sv
@@ -37,11 +46,11 @@ layout:                     ## the GDS of the drawn blocks into build/gds, the a
 	$(PYTHON) layout/core.py build/gds
 	$(PYTHON) layout/extract.py mgs_resamp
 
-model:
-	@echo "make model: not built yet (the Python model is on signoff/pending: model)"; exit 1
+model:                      ## the model bench at CORNER: its block sims, SNDR, NTF, error budget; plots in docs/
+	$(PYTHON) model/plots.py docs
 
-long:
-	@echo "make long: not built yet (spectra and 200-seed records are on signoff/pending: long_runs)"; exit 1
+long:                       ## the model on 200 mismatch samples a corner and its spectra, into docs/ (not in CI)
+	$(PYTHON) model/long.py --jobs $(JOBS)
 
 # The sign-off: every signoff configuration, then the pending list. Only a last line of
 # SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on signoff/pending.

@@ -42,37 +42,19 @@ in its work folder.
 """
 import argparse
 import os
-import subprocess
 import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-from mgs import ROOT, STARTUP, TCLK, TFRAME, Setup, clock_source, fail, values  # noqa: E402
+from mgs import STARTUP, TCLK, TFRAME, Setup, fail, values  # noqa: E402
+from conv import build_cosim, deck as conv_deck, first_frame  # noqa: E402
 
-T_RAMP = 10e-9                 # supply and reference ramp
-T_RST = 20e-9 + STARTUP        # rst_n rises: STARTUP after the ramp, plus 10 ns
-# c0 of frame 0: the third rising clock edge after rst_n rises (two-flop synchroniser); the
-# clock rises at 3.125 ns + k * 6.25 ns (the controller sees it 30 ps later: benches/lib/mgs.py,
-# clock_source)
-T0 = T_RST + 14.375e-9
+T_RST = 20e-9 + STARTUP        # rst_n rises: STARTUP after the 10 ns ramp, plus 10 ns
+T0 = first_frame(T_RST)        # c0 of frame 0 (benches/lib/conv.py)
 CODE_IN = 140.3                # ideal code of the DC input
 CM_OFF = 0.020                 # input common mode above vcm, V
 TRIM = 8
 PERIOD = 10                    # the ideal loop's code pattern for a 0.3-LSB fraction
-
-
-def build_cosim(workdir):
-    out = os.path.join(workdir, "cosim")
-    r = subprocess.run(["bash", "benches/ctrl/build_cosim.sh", out], cwd=ROOT,
-                       capture_output=True, text=True, timeout=900)
-    if r.returncode != 0:
-        fail("adc: the controller's d_cosim library did not build:\n" + r.stdout + r.stderr)
-    so = os.path.join(out, "mgs_ctrl_cosim.so")
-    inc = open(os.path.join(ROOT, "benches", "lib", "ctrl_xspice.inc")).read()
-    path = os.path.join(workdir, "ctrl_xspice.inc")
-    with open(path, "w") as fh:
-        fh.write(inc.replace("MGS_CTRL_SO", so))
-    return path
 
 
 def fit_line(x, y):
@@ -94,12 +76,11 @@ def main():
         fail(f"adc: {n_conv} conversions judge fewer than {2 * PERIOD}")
     window = list(range(2, 2 + min(60, (n_conv - 1) // PERIOD * PERIOD)))
     s = Setup("adc")
-    inc = build_cosim(s.workdir)
+    inc = build_cosim(s.workdir, "adc")
     p = s.params
     lsb = 2 * (p["vrefp"] - p["vrefn"]) / 256
     vd = (CODE_IN - 128) * lsb
     vic = p["vcm"] + CM_OFF
-    tc = [(TRIM >> b) & 1 for b in (3, 2, 1, 0)]
     n_frames = n_conv + 1
     t_end = T0 + n_frames * TFRAME
     meas = []
@@ -117,50 +98,7 @@ def main():
                  f"echo FROW {k} $&k{k}_code $&k{k}_valid $&k{k}_cm $&k{k}_res $&k{k}_slot"]
     ta, tb = T0 + window[0] * TFRAME, T0 + (window[-1] + 1) * TFRAME
 
-    def ramp(v):
-        return f"pwl(0 0 {T_RAMP:.3e} {v})"
-
-    # reltol 3e-4: the same ten frames at 1e-4 and 3e-4 took the same decisions (every code equal,
-    # power within 0.1 uW) in 62% of the time; 1e-3 changed a decision (docs/notes.md). KLU: the
-    # same codes, 1.26x faster (docs/notes.md, runs).
-    deck = s.preamble("adc: the converter on transistors from power-up, controller in d_cosim",
-                      core=True, reltol="3e-4") + f""".options klu
-.include {inc}
-Vvdd vdd 0 {ramp(s.vdd)}
-Vvrefp vrefp 0 {ramp(p['vrefp'])}
-Vvrefn vrefn 0 {ramp(p['vrefn'])}
-Vvcm vcm 0 {ramp(p['vcm'])}
-Vinp vinp 0 {ramp(f'{vic + vd / 2:.6f}')}
-Vinn vinn 0 {ramp(f'{vic - vd / 2:.6f}')}
-{clock_source(s.workdir, t_end)}
-Vrst rst_n 0 pwl(0 0 {T_RST:.9e} 0 {T_RST + 20e-12:.9e} {s.vdd})
-Vcal cal_start 0 0
-Vtc3 tc_code3 0 {tc[0] * s.vdd}
-Vtc2 tc_code2 0 {tc[1] * s.vdd}
-Vtc1 tc_code1 0 {tc[2] * s.vdd}
-Vtc0 tc_code0 0 {tc[3] * s.vdd}
-XCTRL clk rst_n cal_start cmp_p cmp_n tc_code3 tc_code2 tc_code1 tc_code0
-+ smp rst_top cmp_clk b7 b6 b5 b4 b3 b2 b1 b0 cal s3 s2 s1 s0 f1 f0 clr
-+ chg2 chg1 chg0 sa2 sa1 sa0 sb2 sb1 sb0 sc2 sc1 sc0 amp_rst amp_en
-+ tc14 tc13 tc12 tc11 tc10 tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid cal_done cal_err
-+ mgs_ctrl_xspice
-* the step array's four lines map to s1p s1n s2p s2n as s0 s1 s2 s3 (all 0 until the search)
-XCORE vdd 0 vrefp vrefn vcm vinp vinn smp rst_top cmp_clk
-+ b7 b6 b5 b4 b3 b2 b1 b0 s0 s1 s2 s3 f1 f0
-+ clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 amp_rst amp_en
-+ tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 tc8 tc9 tc10 tc11 tc12 tc13 tc14 cmp_p cmp_n mgs_core
-* the controller's inputs and wiring on the comparator outputs
-Ccp cmp_p 0 5f
-Ccn cmp_n 0 5f
-Bdout dcode 0 v = (128*v(dout7) + 64*v(dout6) + 32*v(dout5) + 16*v(dout4) + 8*v(dout3)
-+ + 4*v(dout2) + 2*v(dout1) + v(dout0)) / {s.vdd}
-Rdc dcode 0 1meg
-.control
-set num_threads=1
-save dcode dout_valid xcore.topp xcore.topn xcore.ampp xcore.ampn i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) vdd vrefp vrefn vcm
-tran 0.1n {t_end:.9e} 0 1n
-let vcmtop = (v(xcore.topp) + v(xcore.topn)) / 2 - {p['vcm']}
+    control = f"""let vcmtop = (v(xcore.topp) + v(xcore.topn)) / 2 - {p['vcm']}
 let vres = v(xcore.topp) - v(xcore.topn)
 let vamp = v(xcore.ampp) - v(xcore.ampn)
 let pwr = -(v(vdd) * i(vvdd) + v(vrefp) * i(vvrefp) + v(vrefn) * i(vvrefn))
@@ -168,10 +106,11 @@ let pcm = -(v(vcm) * i(vvcm))
 meas tran pavg avg pwr from={ta:.9e} to={tb:.9e}
 meas tran pcmavg avg pcm from={ta:.9e} to={tb:.9e}
 echo PROW $&pavg $&pcmavg
-{chr(10).join(meas)}
-.endc
-.end
-"""
+""" + "\n".join(meas)
+    deck = conv_deck(s, inc, "adc: the converter on transistors from power-up, controller in d_cosim",
+                     t_end, vic + vd / 2, vic - vd / 2, T_RST, TRIM,
+                     save="xcore.topp xcore.topn xcore.ampp xcore.ampn i(vvdd) i(vvrefp) i(vvrefn) "
+                          "i(vvcm) vdd vrefp vrefn vcm", control=control)
     t0 = time.time()
     out = s.run(deck, "adc", timeout=7200)
     rows = {int(r[0]): r[1:] for r in values(out, "FROW")}

@@ -9,6 +9,8 @@ comp_offset: mgs_comp input-referred offset by bisection on the differential inp
 * positive when inp must sit above inn). A trial with neither output high at 4.0 ns (unresolved,
 * only within a step of the threshold) counts as "inp below inn".
 * Prints vos_mv and unresolved (the number of trials left unresolved).
+* A measure that fails leaves its sentinel -1; an output at rest reads a few nV either side of
+* 0 V (-4.4 nV at ss_cold), so the test is against -0.5 V, not 0.
 
 .param vd=0
 Vdd vdd 0 {vdd}
@@ -34,7 +36,7 @@ foreach vend -0.1 0.1
   meas tran vpo find v(outp) at=4.0n > /dev/null
   meas tran vno find v(outn) at=4.0n > /dev/null
   let vh = v(vdd)[0]/2
-  if vpo < 0 or vno < 0
+  if vpo < -0.5 or vno < -0.5
     echo "comp_offset: FAULT an output was not measured at vd = $vend"
     set ok = 0
   end
@@ -65,7 +67,7 @@ if $ok > 0
     meas tran vpo find v(outp) at=4.0n > /dev/null
     meas tran vno find v(outn) at=4.0n > /dev/null
     let vh = v(vdd)[0]/2
-    if vpo < 0 or vno < 0
+    if vpo < -0.5 or vno < -0.5
       echo "comp_offset: FAULT an output was not measured at vd = $midv"
       set ok = 0
     end

@@ -20,8 +20,15 @@
 //           dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dout_valid cal_done cal_err
 //
 // which is the architecture's port order of mgs_ctrl (section 4).
+//
+// STARTUP_FRAMES passes to mgs_ctrl: a transistor bench that holds rst_n low for the stated
+// start-up time itself builds the library with -GSTARTUP_FRAMES=0 (benches/ctrl/build_cosim.sh
+// OUTDIR -GSTARTUP_FRAMES=0), so the search starts at once after reset; the hold is the RTL
+// bench's to check.
 
-module mgs_ctrl_cosim (
+module mgs_ctrl_cosim #(
+    parameter int STARTUP_FRAMES = 20
+) (
     input  logic [8:0]  din,
     output logic [30:0] dq_a,
     output logic [27:0] dq_b
@@ -34,7 +41,7 @@ module mgs_ctrl_cosim (
   logic [2:0]  chg, sa, sb, sc;
   logic [14:0] tc;
 
-  mgs_ctrl u_ctrl (
+  mgs_ctrl #(.STARTUP_FRAMES(STARTUP_FRAMES)) u_ctrl (
       .clk       (din[8]),
       .rst_n     (din[7]),
       .cal_start (din[6]),

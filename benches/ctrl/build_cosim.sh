@@ -1,16 +1,20 @@
 #!/usr/bin/env bash
 # Builds the d_cosim shared library of the controller (rtl/mgs_ctrl_cosim.sv + rtl/mgs_ctrl.sv)
 # with ngspice's vlnggen script (Verilator) into OUTDIR, as OUTDIR/mgs_ctrl_cosim.so.
-# Run from the project root: bash benches/ctrl/build_cosim.sh OUTDIR
+# Run from the project root: bash benches/ctrl/build_cosim.sh OUTDIR [-GNAME=VALUE ...]
+# (the -G arguments set the top's parameters, e.g. -GSTARTUP_FRAMES=0)
 # The path of that file replaces the token MGS_CTRL_SO in benches/lib/ctrl_xspice.inc.
 # Exit status non-zero when ngspice or verilator is missing, the build fails, or the port
 # order of the Verilated top is not the one the include file is written for.
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-  echo "usage: bash benches/ctrl/build_cosim.sh OUTDIR" >&2
+if [ $# -lt 1 ]; then
+  echo "usage: bash benches/ctrl/build_cosim.sh OUTDIR [-GNAME=VALUE ...]" >&2
   exit 2
 fi
+for a in "${@:2}"; do
+  case "$a" in -G*=*) ;; *) echo "build_cosim: not a parameter: $a" >&2; exit 2 ;; esac
+done
 for t in ngspice verilator; do
   command -v "$t" >/dev/null 2>&1 || { echo "build_cosim: $t not found" >&2; exit 2; }
 done
@@ -26,7 +30,7 @@ out=$(cd "$1" && pwd)
 # "_obj_dir"), so the folder is cleared of its own earlier output and the library renamed.
 rm -rf "$out/_obj_dir" "$out/.so" "$out/mgs_ctrl_cosim.so" "$out/inputs.h" "$out/outputs.h" "$out/inouts.h"
 
-(cd "$out" && ngspice vlnggen -- --top-module mgs_ctrl_cosim -j 2 \
+(cd "$out" && ngspice vlnggen -- --top-module mgs_ctrl_cosim -j 2 "${@:2}" \
    "$root/rtl/mgs_ctrl.sv" "$root/rtl/mgs_ctrl_cosim.sv") >"$out/build.log" 2>&1 || true
 if [ ! -f "$out/.so" ]; then
   cat "$out/build.log" >&2

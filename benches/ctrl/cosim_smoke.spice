@@ -63,6 +63,7 @@ meas tran smoke_valid_f3 find v(dout_valid) at=393.625n
 meas tran smoke_clr_f0 find v(clr) at=109.375n
 meas tran smoke_clr_f1 find v(clr) at=209.375n
 meas tran smoke_clr_f3 find v(clr) at=409.375n
-meas tran smoke_tc find v(ntc) at=100n
+* the trim lines load at negedge c15 of frame 0 (131.25 ns): read at c3 of frame 1
+meas tran smoke_tc find v(ntc) at=150n
 .endc
 .end

@@ -244,6 +244,33 @@ cause, its fix):
   links ending short of bar 9 (45 against 41 capacitors in LVS; corrected); facing xp and outp
   strips in the reset block (outer strips now vr and vcm: 0.18 fF left of 0.82); via2.1a_b from a
   shared trunk (one via); a shield dip that shorted xn to a gate track (dropped).
+- **The model bench's amplifier gain collapsed with mismatch.** In place at 1 MHz the gain read
+  9.20 on the nominal draw and 7.04..8.39 on two mismatch samples at tt (signoff sim model, tt,
+  2 samples, 2026-12-21 07:44). Cause: with only 1e8 paths to vr on the input nodes (the
+  resamp_noise deck's DC paths) the amplifier has no feedback at DC, since Cf is open there: a
+  sample's offset of a few mV drives it open-loop against a rail, and the AC run then linearises
+  a saturated stage. Fix: 1e9 noiseless resistors from each output to its input node (Rf/Rin = 10,
+  about Cin/Cf), in quadrature with their capacitors at 1 MHz, so |G| moves by under 1e-4 (9.19758
+  to 9.19673 on the nominal draw); then 9.11..9.12 on the same samples. The resamp_noise deck has
+  the same open DC loop; it runs on the nominal draw only, where it does no harm.
+- **The switch's distortion was read in six digits.** `echo $&v` prints six significant digits,
+  10 uV on a held value near 1 V, against 36 uV for HD3 = -80 dBc. Fix: the deck prints each
+  held value's error against the input, in uV.
+- **comp_offset failed at ss_cold.** The model bench runs the comparator's offset deck at every
+  corner (the comp_offset row runs it at tt only): at ss_cold both ends reported "an output was
+  not measured". Cause: the deck tested its meas results against 0 V to find a missing one, and
+  an output at rest read -4.4 nV. Fix: the test is against -0.5 V (the sentinel is -1).
+- **ImageMagick's SVG reader drops paths and colours.** The first model plots showed only black
+  grid lines (convert 7.1.1, its internal SVG renderer). Fix: the plots are written as its own
+  vector graphics (MVG, plain text) and drawn by convert with the DejaVu font named by path.
+- **The model's sampling kT/C and vote noise.** The first model/mgs_model.py took the sampled
+  noise as 2kT/Cdac and the search's vote noise as 2 sqrt(2) times the amplifier's alone. Cause:
+  the top reset samples kT times the whole top-plate node (Cdac, Cs, Cin and the wiring: Ctot
+  less the three shared Cef nodes, 1.8 Cdac at tt), which reads at the input through Cdac;
+  and a vote carries into B what the two written steps carry (the amplifier's noise, its input
+  reset, the slot's kT/C, the sampling of A+ and A-) and B's own sampling, with no factor 2. Fix:
+  sqrt(2 kT Csamp)/Cdac, with Csamp from the share-state run; the vote's noise as that sum
+  (model bench at tt, extracted: sampling 52.6 uV in band in place of 39.1).
 
 ## Decisions that change the plan
 
@@ -359,6 +386,18 @@ Reading: the slot keeps ~1.3% of its previous content where the amplifier settle
 (resamp_settling at ss_hot), and the two paths weight the slots' histories differently; it
 follows resamp_settling. Open.
 
+**sndr_stretch (SNDR >= 68 dB from the model, every corner with mismatch).** Measured, not yet
+attacked: 64.0..69.5 dB over the five corners (two samples each, signoff sim model,
+2026-12-21 08:01..08:06), worst ff_hot (64.0 dB); sndr (>= 62 dB) holds with 2.0 dB to spare
+there. The amplifier's input reset is the largest term at every corner: 149 uV in band at ss_cold
+up to 277 uV at ff_hot (total 173..303 uV), against 110 uV in architecture section 6. Causes: (a)
+section 6 counted one half circuit; the differential reset noise is two, 2 kT (Cin + Cx + Cf) /
+Cin^2 at the top plates (x1.41); (b) the drawn amplifier's input node carries 167 fF beside Cin
+and Cf (94 fF on the schematic: the pair's gates, the reset and trim switches; the rest is the
+extraction's wiring to vss, cs, vcm, vr and xn), which does not scale with the capacitor corner,
+so the term is worst where the MIM is low (ff: Cin 225 fF against 377 fF at ss). Ways out for
+the design (not taken here): less parasitic on xp, or a larger Cin with Cf, which raises Ctot.
+
 ## Runs
 
 - The first full sign-off run, `make test` on commit "Residue amplifier, its benches, trim
@@ -373,6 +412,12 @@ follows resamp_settling. Open.
   0.021 LSB (mean code 140.321 for 140.3), top-plate common mode within 35.3 mV (11.1 mV with
   the amplifier of the first run, whose output common mode sat nearer vcm), four codes seen.
   README.md's table comes from this run.
+- The model bench, `signoff sim signoff/managedgainsar.toml model --corner C --samples 2 -j 2`
+  at every corner (2026-12-21 08:01..08:06, helper's copy): rows sndr met at every
+  corner (64.0 dB worst, ff_hot sample 1), sndr_stretch missed at all but ss_cold, sfdr_stretch
+  met (77.2 dB worst), model_trim within -0.73..+0.79%, no cal_err, cm_root at most 0.326; the
+  patched copy with Cef = 60 units (tests/faults/efcaps_cef_short.patch) at tt: model_trim -5.05%
+  and -4.82%, cal_err 1 (caught).
 
 ## Wall times [B-4]
 

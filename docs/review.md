@@ -12,7 +12,7 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 
 | finding | what it guards | test or run in the project | status |
 |---|---|---|---|
-| O-1 common-mode runaway through the crossed slot | Gcm <= 0.1 G, output CM at vcm +- 50 mV, top-plate CM stable | `resamp` rows resamp_cm_gain, resamp_output_cm (all corners); `adc` row top_common_mode (input CM 20 mV off, tt) | held on the schematic: Gcm/G 0.029..0.057, output CM within 29 mV at every corner (resamp, H2's runs and the second full run); top-plate CM within 35.3 mV at tt with the input common mode 20 mV off (adc, second full run); the model's CM root is not built (model) |
+| O-1 common-mode runaway through the crossed slot | Gcm <= 0.1 G, output CM at vcm +- 50 mV, top-plate CM stable | `resamp` rows resamp_cm_gain, resamp_output_cm (all corners); `adc` row top_common_mode (input CM 20 mV off, tt); `model` row model_cm_root (largest root of the common-mode recursion, every corner with mismatch) | held on the schematic: Gcm/G 0.029..0.057, output CM within 29 mV at every corner (resamp, H2's runs and the second full run); top-plate CM within 35.3 mV at tt with the input common mode 20 mV off (adc, second full run); the model's model_cm_root 0.24..0.33 against 0.45 (two samples a corner, 2026-12-21 08:01..08:06) |
 | L-1 / B-2 vote dead zone | zero-find with f1/f2, paired +S/-S votes | CDAC has f1 (1/2 LSB) and f2 (1/4 LSB) and the three-level Cs drivers; the vote logic and its Monte Carlo are the search's | not built (trim_search) |
 | L-2 slot used up by the first vote | fresh charges every vote, idle slot cleared | `ctrl` bench: no slot shared twice between writes or clears (conversion frames); the votes' frames come with the search | held for conversion; votes not built |
 | L-4 leftover calibration charge and overloads | slots cleared at reset/cal_start/cal_done, overload writes zero, dout_valid gap | `ctrl` bench (overload clear, clear-all frames, dout_valid); `make sim` at ss_cold/ff_hot from the search into a tone, and the +1 dBFS burst, are not built | partly held; burst and search-to-tone runs not built (review_L-4) |
@@ -20,9 +20,9 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 | B-1 amplifier gain, headroom, power | telescopic cascode, dynamic bias, SC CMFB | `resamp` rows (gain at tt and all corners, gain at 0.24 V/side, settling, power at tt), `adc.power_uw` | held on the schematic: A0 60.0..63.3 dB, 55.0..62.1 dB at 0.24 V a side, settling 0.002..0.38% at 30 ns, 210 uW at tt; converter 264.9 uW at tt (second full run) |
 | B-3 trim step and Gt move with capacitor corners | every capacitor in k an integer array of Cu | `capratio` rows cap_units and cap_ratio at the nominal (tt), high (ss) and low (ff) capacitor corners; `calib` step and span at every corner | held: 31 arrays, all unit arrays, ratio error under 0.0005% while Cu moves from 1.98 fF (ff) to 3.46 fF (ss); the steps' spread over corners comes from elsewhere (trim_step, open) |
 | B-4 CI run time | k at 16 codes in one short transient; transistor search once per corner | calib is one transient; wall times in docs/notes.md | held (times recorded) |
-| B-5 input-reset noise formula | kT(Cin+Cx+Cf)/Cin^2 at the top plate | the model's error budget | not built (model) |
+| B-5 input-reset noise formula | kT(Cin+Cx+Cf)/Cin^2 at the top plate | the model's error budget (`model` bench: bud_amp_reset_uv, 2 kT (Cin + Cx + Cf)/Cin^2 for the two half circuits, Cin and Cx from the amplifier's input node in place) | built: 149..277 uV in band over the five corners, two samples each (signoff sim model, 2026-12-21 08:01..08:06), above section 6's 110 uV (one half circuit there; 167 fF beside Cin on the drawn xp); sndr_stretch missed at four corners |
 | R-1 no rounding in the search | fifth decision at c+1 with the f2 shift | the search's | not built (trim_search) |
-| L-3 CDAC mismatch law | combined library's sigma, 2.8% sensitivity case | the model and `make long` | not built (model, long_runs) |
+| L-3 CDAC mismatch law | combined library's sigma, 2.8% sensitivity case | the model and `make long` | the model's part built: the `model` bench reads each bit's capacitance, both sides, from the sample's own draw (worst DAC step 0.025..0.048 LSB over ten draws); the 2.8% case is `make long`'s (not built: long_runs) |
 | O-r1 amplifier live while the top plate floats | amplifier input reset before the sampling instant | `ctrl` bench: amp_rst closes half a cycle before rst_top opens | held |
 | O-r2 half-cycle separation | changes that must not overlap are half a cycle apart | `ctrl` bench checks every pair of the frame table | held |
 | O-r3 2Cef as two Cef units, identical switches | conversion and calibration paths see the same parasitics | mgs_efcaps: three identical units per slot per side, each with a straight and a crossed switch; `efcoef` row ef_paths_agree | held: the two paths' k agree within 0.025% at every corner |
