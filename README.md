@@ -40,36 +40,44 @@ integer array of Cu.
 
 ## Results
 
-Figures from the second full sign-off run (`make test`, 2026-12-20 21:35 to 22:19, commit
-"Residue amplifier final first cut"), on the schematic (no layout is drawn yet). A run leaves
-its own table in `build/signoff/managedgainsar/spec/table.md`.
+Two runs: the schematic column is the second full sign-off run before any block was drawn
+(`make test`, 2026-12-20 21:35 to 22:19; its worst corner); the five corners are the CI run on
+a clean clone of commit "Robust amplifier reference ..." (2026-12-21 08:32 to 09:14), with the
+comparator and the residue amplifier simulated from their extracted layout. A run leaves its
+own table in `build/signoff/managedgainsar/spec/table.md`.
 
-| row (specification) | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| comp_delay, 3 mV | <= 2 ns | | 0.893 | 0.950 | | | met |
-| resamp_noise | <= 150 uV | 90.4 | 70.5 | 88.0 | 91.1 | 114.9 | met |
-| power (adc) | <= 500 uW | 264.9 | | | | | met |
-| ef_agree | -2..2 % | +1.35 | +0.88 | +0.77 | +1.98 | +1.93 | met (narrowly at ff) |
-| gain_spread_untrimmed (code 8) | printed | +0.68 | -0.63 | -0.64 | +2.10 | +1.03 | printed |
-| resamp_gain_trimmed | -1.5..1.5 % | | | | | | pending: the search is not built (best code's error -0.28..+0.28 %) |
-| search_conversions, search_code_error | <= 64, <= 1 | | | | | | pending: the search is not built |
-| sndr, sndr_stretch, sfdr_stretch | >= 62, 68, 75 dB | | | | | | pending: the model is not built |
+| row (specification) | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| comp_delay, 3 mV | <= 2 ns | 0.950 | | 1.106 | 1.182 | | | met |
+| resamp_noise | <= 150 uV | 114.9 | 67.9 | 61.7 | 70.6 | 66.9 | 86.9 | met |
+| power (adc) | <= 500 uW | 264.9 | 302.2 | | | | | met |
+| ef_agree | -2..2 % | +1.98 | +0.11 | +0.63 | +0.41 | +0.08 | +0.12 | met |
+| gain_spread_untrimmed (code 8) | printed | +2.10 | +0.01 | -1.26 | -1.53 | +0.25 | -0.88 | printed |
+| resamp_gain_trimmed | -1.5..1.5 % | | | | | | | pending: the search is not built (best code's error -0.40..+0.25 %) |
+| search_conversions, search_code_error | <= 64, <= 1 | | | | | | | pending: the search is not built |
+| sndr, sndr_stretch, sfdr_stretch | >= 62, 68, 75 dB | | | | | | | pending: the model is not built |
 
-| project row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| dc_error (adc: mean code 140.321 for 140.3) | <= 0.1 LSB | 0.021 | | | | | met |
-| top_common_mode (adc) | <= 50 mV | 35.3 | | | | | met |
-| resamp_gain (A0) | >= 44 dB (50 at tt) | 61.9 | 63.3 | 60.6 | 62.2 | 60.0 | met |
-| resamp_gain_swing (0.24 V/side) | >= 44 dB | 59.9 | 62.1 | 55.0 | 61.2 | 56.8 | met |
-| resamp_settling (30 ns) | <= 0.5 % | 0.071 | 0.33 | 0.38 | 0.009 | 0.002 | met |
-| resamp_power | <= 220 uW | 210.2 | | | | | met |
-| trim_step (largest) | <= 1 % | 0.984 | 0.908 | 0.933 | 1.004 | 0.975 | open (ff_cold) |
-| trim_span | >= 14 % | 14.43 | 13.39 | 13.76 | 14.72 | 14.46 | open (ss) |
-| trim_swing (S against 1 LSB) | -0.3..0.3 % | -0.41 | +0.82 | -0.86 | -1.47 | -1.33 | open |
-| ef_paths_agree | -0.3..0.3 % | -0.02 | -0.02 | +0.01 | +0.00 | +0.02 | met |
-| ctrl_failures | 0 | 0 | | | | | met |
-| cap_units, cap_ratio | 0, <= 0.01 % | 0, 0.000 | 0, 0.0003 | 0, 0.0003 | 0, 0.0005 | 0, 0.0005 | met |
-
+| project row | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| dc_error (adc, ideal code 140.3) | <= 0.1 LSB | 0.021 (tt) | 0.20 | 0.05 | 0.10 | 0.30 | 0.25 | open |
+| top_common_mode (adc) | <= 50 mV | 35.3 (tt) | 5.6 | 8.3 | 11.3 | 3.9 | 5.7 | met |
+| resamp_inplace (adc) | <= 50 uV | | 1.7 | 24.3 | 7.5 | 14.7 | 13.3 | met |
+| resamp_gain (A0) | >= 44 dB (50 at tt) | 60.0 | 61.9 | 63.3 | 60.7 | 62.2 | 60.0 | met |
+| resamp_gain_swing (0.24 V/side) | >= 44 dB | 55.0 | 59.9 | 62.1 | 55.3 | 61.2 | 57.0 | met |
+| resamp_settling (30 ns) | <= 0.5 % | 0.38 | 0.46 | 1.07 | 1.38 | 0.11 | 0.24 | open |
+| resamp_power | <= 220 uW | 210.2 | 239.0 | | | | | open |
+| resamp_overshoot | <= 5 % | | 0 | 0 | 0 | 0 | 0 | met |
+| resamp_pm, resamp_cmfb_pm | >= 60, 45 deg | | 96.5, 102.1 | 104.7, 113.2 | 98.6, 104.2 | 97.2, 105.4 | 97.7, 104.9 | met |
+| resamp_startup, resamp_lines | <= 2000 ns | | 100, 1394 | 128, 1460 | 100, 1575 | 100, 1283 | 100, 1376 | met |
+| trim_step (largest) | <= 1 % | 1.004 | 0.944 | 0.881 | 0.888 | 0.963 | 0.936 | met |
+| trim_span | >= 14 % | 13.39 | 14.03 | 13.00 | 13.11 | 14.31 | 13.98 | open |
+| trim_swing (S against 1 LSB) | -0.3..0.3 % | -1.47 | -0.32 | +1.06 | -0.91 | -0.75 | -0.69 | open |
+| ef_paths_agree | -0.3..0.3 % | +0.02 | -0.04 | -0.21 | -0.36 | +0.04 | -0.02 | open |
+| comp_offset (3 sigma, 8 samples) | +-12 mV | | 8.0 | | | | | met |
+| resamp_offset_pair (sigma) | <= 4.5 mV | | 2.40 | | | | | met |
+| resamp_offset_in, _slot (3 sigma) | +-12, +-110 mV | | 17.4, 163 | | | | | open |
+| kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -7.65, +6.07 | | | | | met |
+| ctrl_failures | 0 | 0 | 0 | | | | | met |
 
 ## Commands
 
@@ -101,8 +109,8 @@ signoff/pending, the one list of what is not met (with its best figure) or not b
 
 | block | area | devices extracted (merged) | signoff |
 |---|---|---|---|
-| mgs_comp | AREA_COMP | 25 | signoff/mgs_comp.toml: DRC (Magic, KLayout), LVS, extraction, comp_delay_drawn |
-| mgs_resamp | AREA_RESAMP | 190 (1427 unmerged) | signoff/mgs_resamp.toml: DRC, LVS, extraction, resamp_noise_drawn |
+| mgs_comp | 171 um^2 (10.7 x 16.0 um) | 25 | signoff/mgs_comp.toml: DRC (Magic, KLayout), LVS, extraction, comp_delay_drawn |
+| mgs_resamp | 15 926 um^2 (143.2 x 111.2 um) | 186 (1361 unmerged) | signoff/mgs_resamp.toml: DRC, LVS, extraction, resamp_noise_drawn |
 
 ![mgs_comp](docs/layout_mgs_comp.png) ![mgs_resamp](docs/layout_mgs_resamp.png)
 

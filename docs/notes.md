@@ -374,6 +374,14 @@ follows resamp_settling. Open.
   the amplifier of the first run, whose output common mode sat nearer vcm), four codes seen.
   README.md's table comes from this run.
 
+- The first clean-clone CI run of the drawn core (commit "Drawn amplifier and its merged
+  extraction ...", 2026-12-21 early morning, 2878 s with a helper's layout runs beside it): SIGNOFF
+  FAIL; its figures and failures are quoted above as "the CI run" (kspread's collapse, the
+  offsets, settling, dc_error).
+- The second clean-clone CI run (commit "Robust amplifier reference ...", 2026-12-21 08:32 to
+  09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
+  corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
+
 ## Wall times [B-4]
 
 - `make sim CORNER=tt` (benches/adc.py, 65 frames): 2524 s inside the first full run (eight
@@ -403,3 +411,10 @@ follows resamp_settling. Open.
   22075 points: the frame's time points are set by the controller's edges and the comparator,
   not by the truncation error). The whole converter costs ~30 s of one core a frame, k frames
   ~6 s: the SAR's bit cycles (comparator and CDAC) are five sixths of it.
+- The second clean-clone CI run (2026-12-21 08:32 to 09:14) took 2508 s, 41.8 minutes, with a
+  helper's OpenROAD runs (up to 3 cores) and one 35-minute simulation beside it on the 8 cores.
+  Its jobs' wall times add up to 327 minutes (adc 113, calib 83, resamp_startup 41, resamp 36,
+  resamp_offset 18, kspread 17, efcoef 13, the rest 6); on a machine shared by about 11
+  processes that is an upper bound of the core minutes, about 240 when the 8 cores are its own
+  (adc 22..24 minutes a corner under that load, 12..14 alone). The three long benches (adc,
+  calib, resamp_startup) set the run's end.
