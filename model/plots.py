@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """make model: the model bench at CORNER (outside signoff), its figures, and two plots.
 
-    python3 model/plots.py docs      -> docs/model_spectrum.png, docs/model_ntf.png
+    python3 model/plots.py docs      -> docs/model_spectrum.png, docs/model_ntf.png,
+                                        docs/model_sndr_amplitude.png
+    TRIM_CSV=build/bench/trim/trim_k.csv python3 model/plots.py docs   -> also docs/trim_k.png
 
 The spectrum is the bench's own conversion (-1 dBFS tone, N = 4096, Hann window, dBFS); the NTF
 is |1 - k (2 z^-1 - z^-2)| for the trimmed k and for k = 1 (architecture section 2). Each plot
@@ -11,6 +13,7 @@ by `convert`; its caption and its PNG comment say what made it.
 import cmath
 import math
 import os
+import random
 import subprocess
 import sys
 
@@ -31,14 +34,16 @@ def q(text):
     return "'" + text.replace("'", "") + "'"
 
 
-def mvg_plot(curves, xlim, ylim, xlabel, ylabel, title, caption, vlines=()):
+def mvg_plot(curves, xlim, ylim, xlabel, ylabel, title, caption, vlines=(), logx=True,
+             xstep=None, ystep=20, marks=False):
     """ImageMagick vector graphics (plain text, as SVG but drawn by convert's own renderer,
     whose SVG reader on this machine drops paths and colours). curves: [(points [(x, y)],
-    colour, label)]; log x axis."""
-    lx0, lx1 = math.log10(xlim[0]), math.log10(xlim[1])
+    colour, label)]; log x axis, or linear with ticks every xstep."""
+    fx = math.log10 if logx else (lambda v: v)
+    lx0, lx1 = fx(xlim[0]), fx(xlim[1])
 
     def px(x):
-        return L + (math.log10(x) - lx0) / (lx1 - lx0) * (W - L - R)
+        return L + (fx(x) - lx0) / (lx1 - lx0) * (W - L - R)
 
     def py(y):
         y = min(max(y, ylim[0]), ylim[1])
@@ -51,16 +56,23 @@ def mvg_plot(curves, xlim, ylim, xlabel, ylabel, title, caption, vlines=()):
     out = [f"viewbox 0 0 {W} {H}", f"font {q(FONT)}", "fill white", f"rectangle 0,0 {W},{H}",
            "stroke-width 1", "fill none"]
     out += text(W / 2, 18, title, 13, anchor="middle")
-    for d in range(int(math.floor(lx0)), int(math.ceil(lx1)) + 1):
-        for m in range(1, 10):
-            x = m * 10 ** d
-            if xlim[0] <= x <= xlim[1]:
-                out += ["fill none", f"stroke '{'#bbbbbb' if m == 1 else '#eeeeee'}'",
-                        f"line {px(x):.1f},{T} {px(x):.1f},{H - B}"]
-                if m == 1:
-                    lab = f"{x / 1e6:g}M" if x >= 1e6 else f"{x / 1e3:g}k"
-                    out += text(px(x), H - B + 14, lab, anchor="middle")
-    step = 20
+    if logx:
+        for d in range(int(math.floor(lx0)), int(math.ceil(lx1)) + 1):
+            for m in range(1, 10):
+                x = m * 10 ** d
+                if xlim[0] <= x <= xlim[1]:
+                    out += ["fill none", f"stroke '{'#bbbbbb' if m == 1 else '#eeeeee'}'",
+                            f"line {px(x):.1f},{T} {px(x):.1f},{H - B}"]
+                    if m == 1:
+                        lab = f"{x / 1e6:g}M" if x >= 1e6 else f"{x / 1e3:g}k"
+                        out += text(px(x), H - B + 14, lab, anchor="middle")
+    else:
+        x = math.ceil(xlim[0] / xstep) * xstep
+        while x <= xlim[1] + 1e-9:
+            out += ["fill none", "stroke '#dddddd'", f"line {px(x):.1f},{T} {px(x):.1f},{H - B}"]
+            out += text(px(x), H - B + 14, f"{x:g}", anchor="middle")
+            x += xstep
+    step = ystep
     y = math.ceil(ylim[0] / step) * step
     while y <= ylim[1]:
         out += ["fill none", "stroke '#dddddd'", f"line {L},{py(y):.1f} {W - R},{py(y):.1f}"]
@@ -74,6 +86,9 @@ def mvg_plot(curves, xlim, ylim, xlabel, ylabel, title, caption, vlines=()):
         xy = " ".join(f"{px(x):.1f},{py(y):.1f}" for x, y in pts if xlim[0] <= x <= xlim[1])
         out += ["fill none", f"stroke '{colour}'", "stroke-width 1.2", f"polyline {xy}",
                 "stroke-width 1"]
+        if marks:
+            for x, y in pts:
+                out += [f"fill '{colour}'", f"circle {px(x):.1f},{py(y):.1f} {px(x) + 2.5:.1f},{py(y):.1f}"]
         out += text(L + 8, H - B - 10 - 14 * (len(curves) - 1 - i), label, colour=colour)
     out += ["fill none", "stroke '#000000'", f"rectangle {L},{T} {W - R},{H - B}"]
     out += text((L + W - R) / 2, H - B + 30, xlabel, anchor="middle")
@@ -131,7 +146,39 @@ def main():
                     "Noise transfer function of the EF loop", made2,
                     vlines=[(M.BAND, "625 kHz")]),
            os.path.join(outdir, "model_ntf.png"), bench_dir(), made2)
-    print(f"plots: {outdir}/model_spectrum.png, {outdir}/model_ntf.png")
+    # SNDR against the input's amplitude, this die and its trimmed k (the same noise draws' law)
+    amps = [-60, -50, -40, -30, -20, -10, -6, -3, -2, -1, -0.5]
+    rng = random.Random(info["seed"])
+    sn = []
+    for a in amps:
+        yy = [p.dac(c, ideal=True) for c in M.convert(M.tone(n, bench.TONE_BIN, a), p, k, rng)]
+        sn.append((a, M.sndr_sfdr(yy, bench.TONE_BIN)[0]))
+    made3 = (f"model/plots.py (make model): corner {info['corner']}, seed {info['seed']}, "
+             f"N = {n}; peak SNDR {max(v for _, v in sn):.1f} dB")
+    to_png(mvg_plot([(sn, "#003366", "SNDR in 625 kHz")], (-60, 0), (0, 80), "input (dBFS)",
+                    "SNDR (dB)", "Model SNDR against amplitude", made3, logx=False, xstep=10,
+                    marks=True),
+           os.path.join(outdir, "model_sndr_amplitude.png"), bench_dir(), made3)
+    print(f"plots: {outdir}/model_spectrum.png, {outdir}/model_ntf.png, "
+          f"{outdir}/model_sndr_amplitude.png")
+    write_k_plot(outdir)
+
+
+def write_k_plot(outdir):
+    """k against the trim code from the trim bench's CSV on transistors (TRIM_CSV, if given)."""
+    path = os.environ.get("TRIM_CSV")
+    if not path:
+        return
+    rows = [ln.split(",") for ln in open(path) if ln[0].isdigit()]
+    pts = [(int(r[0]), 100 * (float(r[1]) - 1)) for r in rows]
+    if len(pts) != 16:
+        fail(f"model plots: {path} holds {len(pts)} codes, not 16")
+    made = f"model/plots.py from {path} (benches/trim.py on transistors); k - 1 at each trim code"
+    to_png(mvg_plot([(pts, "#003366", "k - 1 (1-LSB residues)"), ([(0, 0), (15, 0)], "#999999", "target")],
+                    (0, 15), (-10, 10), "trim code", "k - 1 (%)", "EF coefficient against trim code",
+                    made, logx=False, xstep=1, ystep=2, marks=True),
+           os.path.join(outdir, "trim_k.png"), bench_dir(), made)
+    print(f"plots: {outdir}/trim_k.png")
 
 
 def bench_dir():

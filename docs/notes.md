@@ -193,6 +193,47 @@ long runs. Figures name the run that made them (section "Runs").
   (07:43..07:52): k(0) - 1 = -7.99..-7.62%, k(15) - 1 = +6.19..+6.55%, every sample inside. Its
   cost is the amplifier's power row (attempts below).
 
+Controller (rtl/mgs_ctrl.sv: the trim search, its timing through the flow; each line: what
+failed, its cause, its fix):
+- The RTL bench's first run of the search failed its own typical search: it took F0 from
+  cal_done's fall, but the first search after reset starts with cal_done already low. The bench
+  takes F0 from its own record of the frames.
+- Icarus refused a conditional expression of enum values (Verilator accepts it); if/else in the
+  next-kind decoder.
+- The rounding decision's threshold moves with the baseline: with no swing effect 7% of the RTL
+  bench's dies end on neither the best nor the next-best code (never more than a step off). The
+  zero-find places the baseline within one count (1/4 LSB, 0.625% of gain at S = 20, two thirds
+  of a step). ZF_SHIFT = 1 centres the window; a 1/8-LSB unit or a larger S would narrow it. Open.
+- With calib's swing figures (k at S against k at 1 LSB, +0.8..-1.5%) the behavioural loop
+  misses by more than a step at every corner but tt: trim_swing's +-0.3% is the limit the
+  search needs (it keeps every die within a step only below ~0.4%). S = 20 and ZF_SHIFT = 1 were
+  the best of the variants tried (benches/ctrl/loop_sweep.sh; S = 10 breaks the rounding,
+  S = 30..40 from the CDAC's bits rounds better but moves more with the swing). Open
+  (trim_swing, pending).
+- The controller missed 160 MHz at the slow corner through the flow (ctrl_flow): setup -1.01 ns
+  from cmp_p/cmp_n, -0.56 ns register to register and a comparator loop 2.6 ns short, on the
+  controller without the search (ss 100 C 1.60 V, the kit's slow library; 5% derates). Causes:
+  the decision through the cycle decode and the trial mask into falling-edge flops; cmp_clk 1.7 ns
+  after the clock (flop, XOR, port buffer); half-cycle paths from a binary cycle counter and from
+  tc_code; the search's baseline adder in one cycle. Fix: cmp_clk = clk AND a falling-edge
+  enable; the decision flops on their own gated clock, each fed by one kit mux selected by the
+  decision from two values formed beforehand; tc_code sampled at posedge c15; the baseline in two
+  frames; no port buffers; clock buffers after the tree for the decision flops and cmp_clk's port
+  (flow/post_cts.tcl). Hold and the fast corner met; the slow corner still short (below).
+  Synthesis folded a behavioural selection into four gates whatever `(* keep *)`; only a kit cell
+  holds the structure.
+- With gated clocks Verilator (flops start at 0) never saw the reset values of gated registers
+  that reset to 1. Every gate but the comparator's is also on while the first synchroniser flop
+  is low.
+- The resizer removed the cmp_clk hold buffers again; set_dont_touch on them.
+- ORFS read no clock period from the SDC (`-period $period`), so ABC ran with no delay target;
+  ABC_CLOCK_PERIOD_IN_PS = 3125 in flow/config.mk. OpenSTA crashed counting fanout violations
+  with no fanout limit set; the report counts slew and capacitance violations only.
+- The comparator fired in every frame, also in the search's A frames, which read no decision:
+  about a third of a search's comparator firings, each a kickback on the top plates while the
+  step is set up, and simulation time on transistors. The A frames now leave cmp_clk low (the
+  RTL bench checks it).
+
 Layout (the comparator and the residue amplifier, layout/core.py; each line: what failed, its
 cause, its fix):
 - LVS: the comparator's output nfets at W = 2 against W = 1: their sizes were read as the
