@@ -11,9 +11,10 @@ controller is synthesisable SystemVerilog.
 
 Every block is transistors; the comparator and the residue amplifier are drawn (layout/core.py,
 gdstk) and every bench that uses them simulates the netlists extracted from their layout. The
-whole converter runs from power-up at all five corners of the specification in CI. The trim
-search, the Python model, the controller's flow, the datasheet and the second channel are still
-to come; signoff/pending lists them with every row not met yet.
+controller runs the foreground trim search at start-up and goes through the kit's OpenROAD flow
+(flow/). A Python model (model/) reads its parameters from short simulations of the blocks at
+each corner and mismatch sample and gives the SNDR. docs/datasheet.md states what the IP does;
+signoff/pending lists every row not met and the second channel, which is later work.
 
 Power-up: hold `rst_n` low for the stated start-up time, 2 us after the supply is up (the residue
 amplifier's bias lines within 2% of their operating point at every corner: row resamp_lines).
@@ -85,12 +86,16 @@ own table in `build/signoff/managedgainsar/spec/table.md`.
 |---|---|
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their lvt devices (gm/ID, gm/gds, fT against VGS and L), an inverter FO4 table and a switch on-resistance table, written to size/*.csv |
 | `make sim CORNER=tt` (`VDD=`, `TEMP=`) | the whole converter on transistors (schematic) from power-up for 64 conversions, the controller in ngspice's d_cosim under Verilator (benches/adc.py): power, DC error, top-plate common mode, the amplifier's settling in place; CI runs the same bench for 21 conversions on the extracted core |
-| `make calib CORNER=ff TEMP=85` | k at all 16 trim codes on transistors (benches/calib.py); the trim search is not built yet |
+| `make calib CORNER=ff TEMP=85` | the trim search on transistors (the controller in d_cosim, from power-up), then k at the searched code and its neighbours: final code, conversions, gain error, code error (benches/calib.py) |
+| `make trim` | k at all 16 trim codes and at the search's step on transistors: steps, span, swing (benches/trim.py) |
+| `make sim SEARCH=1 CORNER=ss_cold` | the search straight into a -1 dBFS tone peaking at cal_done, then a +1 dBFS burst and the recovery (benches/search_tone.py, review L-4) |
 | `make ctrl` | the controller's RTL bench under Verilator |
 | `make lint` | the controller through Verilator's lint and Yosys (read_slang, synth) |
 | `make gds` | the gdstk script (build/gds/*.gds), the amplifier's merged extraction, then `signoff run` on each drawn block's configuration (DRC, LVS, extraction, its row) |
 | `make layout` | the GDS and the merged extraction only |
-| `make model`, `make long` | not built yet: they say so and exit non-zero |
+| `make model` | the model bench at CORNER (its own block simulations, then the loop and the search in Python): SNDR, SFDR, the error budget; docs/model_spectrum.png, model_ntf.png, model_sndr_amplitude.png (and docs/trim_k.png with TRIM_CSV=) |
+| `make long` | the model on 200 mismatch samples a corner and its spectra: docs/long.md, docs/long_records.csv, docs/long_spectrum_*.png (not in CI) |
+| `make ctrl_flow` | the controller through the stock OpenROAD flow (flow/run.sh): slack at the slow and fast corners with 5% derates, routing DRC, power and area |
 | `make test` | the sign-off: every signoff configuration, then the pending list |
 
 `make test` is the test command (`.ci/run` installs what it needs and calls it).

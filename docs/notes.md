@@ -504,3 +504,13 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
   processes that is an upper bound of the core minutes, about 240 when the 8 cores are its own
   (adc 22..24 minutes a corner under that load, 12..14 alone). The three long benches (adc,
   calib, resamp_startup) set the run's end.
+- The trim search on transistors (benches/calib.py: the whole converter with the controller in
+  d_cosim, 64 conversions after the 2 us hold, then k at the searched code and its neighbours)
+  is the longest job there is: at tt it had not finished after 60 minutes of wall time (40 CPU
+  minutes) on a machine shared with a CI run and other simulations (2026-12-21, before the A
+  frames were made silent). The search's frames are cheaper than conversions (no SAR in the A
+  and B frames) but each still costs about 25 s of one core. Five corners in CI are about 150
+  core minutes on top of the ~240 that the rest of the converter's benches take, the trim bench
+  (16 codes, 55), the model (40 runs, ~25) and the flow (~20): about 390 core minutes, over what
+  8 cores give in 45 minutes. Open: a cheaper whole-converter frame (fewer devices toggling in the
+  CDAC's logic, the comparator's regeneration steps), or the search's votes with fewer frames.
