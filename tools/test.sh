@@ -3,8 +3,7 @@
 # pending list, and fail unless each run's verdict is SIGNOFF PASS or SIGNOFF OPEN (open items
 # all on signoff/pending).
 # The configurations of the drawn blocks (kind analog: DRC, LVS, extraction, one row each) are
-# small: they run beside the converter's configuration, one job each, and their logs are printed
-# when they end.
+# small: they run first, then the converter's configuration.
 set -uo pipefail
 jobs=${1:-$(nproc)}
 command -v signoff >/dev/null 2>&1 || { echo "make test: the signoff command is not installed" >&2; exit 2; }
@@ -34,26 +33,19 @@ for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml|signoff/managedgainsar.toml) continue ;; esac
   drawn+=("$cfg")
 done
-# the drawn blocks' runs take a few minutes; the converter's takes every core for most of the run
-main_jobs=$jobs
-
-pids=()
+# The drawn blocks first, one after the other, while the machine is otherwise idle: their Magic
+# DRC crashed once (exit -11 while loading its DRC style) when it ran beside the converter's
+# eight jobs and other load (docs/notes.md); each takes one to four minutes.
 for cfg in "${drawn[@]}"; do
-  signoff run "$cfg" -j 1 > "$logs/$(basename "$cfg").log" 2>&1 &
-  pids+=($!)
-done
-
-echo "=== signoff run signoff/managedgainsar.toml (-j $main_jobs; ${#drawn[@]} drawn blocks beside it)"
-signoff run signoff/managedgainsar.toml -j "$main_jobs" 2>&1 | tee "$logs/main.log"
-judge signoff/managedgainsar.toml "$logs/main.log"
-
-for i in "${!drawn[@]}"; do
-  wait "${pids[$i]}"
-  cfg=${drawn[$i]}
-  echo "=== signoff run $cfg (-j 1)"
-  cat "$logs/$(basename "$cfg").log"
+  echo "=== signoff run $cfg (-j $jobs)"
+  signoff run "$cfg" -j "$jobs" 2>&1 | tee "$logs/$(basename "$cfg").log"
   judge "$cfg" "$logs/$(basename "$cfg").log"
 done
+
+echo "=== signoff run signoff/managedgainsar.toml (-j $jobs)"
+signoff run signoff/managedgainsar.toml -j "$jobs" 2>&1 | tee "$logs/main.log"
+judge signoff/managedgainsar.toml "$logs/main.log"
+
 rm -rf "$logs"
 
 echo "=== signoff/pending: what is not met or not built yet"

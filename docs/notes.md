@@ -193,6 +193,15 @@ long runs. Figures name the run that made them (section "Runs").
   (07:43..07:52): k(0) - 1 = -7.99..-7.62%, k(15) - 1 = +6.19..+6.55%, every sample inside. Its
   cost is the amplifier's power row (attempts below).
 
+- **Magic crashed in the amplifier's DRC once.** The third clean-clone CI run (2026-12-21 09:16
+  to 09:54) ended SIGNOFF OPEN on the converter but SIGNOFF FAIL on signoff/mgs_resamp.toml:
+  Magic exited with -11 (a segmentation fault) while loading its DRC style, in a run beside the
+  converter's eight jobs with five more processes on the machine (an OpenROAD run of three
+  threads and two simulations). The same DRC run twice on its own in that clone passed
+  (09:56, 09:58), and the second CI run had passed with the two drawn blocks beside the
+  converter. A crash is a failure, never a pass; tools/test.sh now runs the drawn blocks first,
+  one after the other, before the converter's run (about three minutes of the wall time).
+
 Layout (the comparator and the residue amplifier, layout/core.py; each line: what failed, its
 cause, its fix):
 - LVS: the comparator's output nfets at W = 2 against W = 1: their sizes were read as the
@@ -378,6 +387,9 @@ follows resamp_settling. Open.
   extraction ...", 2026-12-21 early morning, 2878 s with a helper's layout runs beside it): SIGNOFF
   FAIL; its figures and failures are quoted above as "the CI run" (kspread's collapse, the
   offsets, settling, dc_error).
+- The third clean-clone CI run (commit "Pending and docs from the second clean-clone run ...",
+  2026-12-21 09:16 to 09:54, 2282 s): the converter SIGNOFF OPEN (every failure on the pending
+  list), mgs_comp SIGNOFF PASS, mgs_resamp SIGNOFF FAIL on a crash of Magic's DRC (above).
 - The second clean-clone CI run (commit "Robust amplifier reference ...", 2026-12-21 08:32 to
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
