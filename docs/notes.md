@@ -387,6 +387,9 @@ follows resamp_settling. Open.
   extraction ...", 2026-12-21 early morning, 2878 s with a helper's layout runs beside it): SIGNOFF
   FAIL; its figures and failures are quoted above as "the CI run" (kspread's collapse, the
   offsets, settling, dc_error).
+- The fourth clean-clone CI run (commit "tools/test.sh: the drawn blocks' sign-off first ...",
+  2026-12-21 09:56 to 10:31, 2099 s): mgs_comp and mgs_resamp SIGNOFF PASS, the converter
+  SIGNOFF OPEN (every failure on the pending list), exit 0.
 - The third clean-clone CI run (commit "Pending and docs from the second clean-clone run ...",
   2026-12-21 09:16 to 09:54, 2282 s): the converter SIGNOFF OPEN (every failure on the pending
   list), mgs_comp SIGNOFF PASS, mgs_resamp SIGNOFF FAIL on a crash of Magic's DRC (above).
@@ -430,3 +433,6 @@ follows resamp_settling. Open.
   processes that is an upper bound of the core minutes, about 240 when the 8 cores are its own
   (adc 22..24 minutes a corner under that load, 12..14 alone). The three long benches (adc,
   calib, resamp_startup) set the run's end.
+- The fourth clean-clone CI run (2026-12-21 09:56 to 10:31) took 2099 s, 35.0 minutes, on 8 cores
+  with five simulations of the next issue's search beside it at the lowest priority (nice 15):
+  the drawn blocks first (about three minutes), then the converter's run.
