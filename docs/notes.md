@@ -193,6 +193,14 @@ long runs. Figures name the run that made them (section "Runs").
   (07:43..07:52): k(0) - 1 = -7.99..-7.62%, k(15) - 1 = +6.19..+6.55%, every sample inside. Its
   cost is the amplifier's power row (attempts below).
 
+- **Magic crashed in the amplifier's DRC once.** The third clean-clone CI run (2026-12-21 09:16
+  to 09:54) ended SIGNOFF OPEN on the converter but SIGNOFF FAIL on signoff/mgs_resamp.toml:
+  Magic exited with -11 (a segmentation fault) while loading its DRC style, in a run beside the
+  converter's eight jobs with five more processes on the machine (an OpenROAD run of three
+  threads and two simulations). The same DRC run twice on its own in that clone passed
+  (09:56, 09:58), and the second CI run had passed with the two drawn blocks beside the
+  converter. A crash is a failure, never a pass; tools/test.sh now runs the drawn blocks first,
+  one after the other, before the converter's run (about three minutes of the wall time).
 Controller (rtl/mgs_ctrl.sv: the trim search, its timing through the flow; each line: what
 failed, its cause, its fix):
 - The RTL bench's first run of the search failed its own typical search: it took F0 from
@@ -464,6 +472,12 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
   extraction ...", 2026-12-21 early morning, 2878 s with a helper's layout runs beside it): SIGNOFF
   FAIL; its figures and failures are quoted above as "the CI run" (kspread's collapse, the
   offsets, settling, dc_error).
+- The fourth clean-clone CI run (commit "tools/test.sh: the drawn blocks' sign-off first ...",
+  2026-12-21 09:56 to 10:31, 2099 s): mgs_comp and mgs_resamp SIGNOFF PASS, the converter
+  SIGNOFF OPEN (every failure on the pending list), exit 0.
+- The third clean-clone CI run (commit "Pending and docs from the second clean-clone run ...",
+  2026-12-21 09:16 to 09:54, 2282 s): the converter SIGNOFF OPEN (every failure on the pending
+  list), mgs_comp SIGNOFF PASS, mgs_resamp SIGNOFF FAIL on a crash of Magic's DRC (above).
 - The second clean-clone CI run (commit "Robust amplifier reference ...", 2026-12-21 08:32 to
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
@@ -504,6 +518,9 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
   processes that is an upper bound of the core minutes, about 240 when the 8 cores are its own
   (adc 22..24 minutes a corner under that load, 12..14 alone). The three long benches (adc,
   calib, resamp_startup) set the run's end.
+- The fourth clean-clone CI run (2026-12-21 09:56 to 10:31) took 2099 s, 35.0 minutes, on 8 cores
+  with five simulations of the next issue's search beside it at the lowest priority (nice 15):
+  the drawn blocks first (about three minutes), then the converter's run.
 - The trim search on transistors (benches/calib.py: the whole converter with the controller in
   d_cosim, 64 conversions after the 2 us hold, then k at the searched code and its neighbours)
   is the longest job there is: at tt it had not finished after 60 minutes of wall time (40 CPU
