@@ -447,6 +447,19 @@ extraction's wiring to vss, cs, vcm, vr and xn), which does not scale with the c
 so the term is worst where the MIM is low (ff: Cin 225 fF against 377 fF at ss). Ways out for
 the design (not taken here): less parasitic on xp, or a larger Cin with Cf, which raises Ctot.
 
+**resamp_gain_trimmed, search_code_error (the search on transistors, every corner).**
+1. The controller's search (S = 20 LSB, ZF_SHIFT = 1, A frames silent) on the whole converter,
+   extracted core, the five corners side by side (`signoff sim ... calib -j 5`, 2026-12-21
+   09:57..10:58): 64 conversions and no cal_err at every corner, but the final code is 2 to 3
+   steps below the best: tt 6 (best 8, gain error -1.86%), ss_cold 7 (9, -2.13%), ss_hot 7 (10,
+   -2.41%), ff_cold 6 (8, -1.66%), ff_hot 7 (9, -1.81%). The votes read "gain high" about 1.9%
+   too early, as if ~0.75 LSB were added to q + 2 (k - 1) S. Not the step's own gain change
+   (trim_swing at tt is -0.32%, which would bias the other way). Suspects to measure next: the
+   share switches' charge, which differs between the zero-find frames (slot Y's three units
+   straight: sa2, sc2) and the B frames (sc0 straight, sb1 crossed, sc2 straight), so the
+   restored baseline is not the B frame's zero; and what a slot keeps of its previous content
+   where the amplifier settles slowly. Open.
+
 ## Runs
 
 - The first full sign-off run, `make test` on commit "Residue amplifier, its benches, trim
