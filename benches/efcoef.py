@@ -13,9 +13,14 @@ from known charges put on them in the same transient at the conversion's operati
 (review F-4: an AC run whose floating top plates were held by a shunt to ground put them at
 0.46 V instead of vcm and read 20..25 fF too little). The top-reset switch's on-resistance is
 measured (an AC run of mgs_core with the top reset closed), not typed.
+The conversion's k carries the share switches' charge j (benches/lib/kmeas.py): the residue the
+amplifier reads is (1 + j) times the comparator's. j is read on transistors in the same transient
+(add_jump) and enters both sides, ef_tran and ef_cal as k (1 + j) and the equation as
+k = G*Cef/Ctot (1 + j); agree_pct therefore judges G, Cef and Ctot, and jump_pct prints j.
 Prints: ef_tran, ef_cal, ef_model, agree_pct = 100*(ef_model/ef_tran - 1), cal_agree_pct =
 100*(ef_cal/ef_tran - 1), g_amp, g_insitu, ctot_cu (netlist units on a top plate), cpar_top_ff
-(top-plate capacitance beyond the units), cq_ff (a Cef unit's node beyond its units), r_top_ohm.
+(top-plate capacitance beyond the units), cq_ff (a Cef unit's node beyond its units), r_top_ohm,
+jump_pct.
 """
 import math
 import os
@@ -24,7 +29,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from mgs import Setup, Frames, fail, values  # noqa: E402
-from kmeas import add_group, deck, frame_rows, injected, k_of  # noqa: E402
+from kmeas import add_group, add_jump, deck, frame_rows, injected, jump_of, k_of  # noqa: E402
 
 CODE = 8
 
@@ -133,10 +138,14 @@ def main():
     g_conv = add_group(fr, CODE, "lsb")
     g_cal = add_group(fr, CODE, "cal")
     m_inj = fr.add(tc=CODE, sa=[0], sb=[1])
+    jmp = add_jump(fr, CODE)
     out = s.run(deck(s, fr, "efcoef: k on transistors", inject=[m_inj]), "ktran")
     rows = frame_rows(out, len(fr.frames))
+    j = jump_of(rows, jmp)
     ef_tran, g_insitu, r_lsb = k_of(rows, g_conv, "lsb")
     ef_cal, _, _ = k_of(rows, g_cal, "cal")
+    ef_tran *= 1 + j
+    ef_cal *= 1 + j
     ctop_f, cq_f = injected(out, [m_inj])[0]
 
     # the top reset's on-resistance
@@ -170,13 +179,14 @@ echo UROW $&cu
 .end
 """, "unit"), "UROW")[0][0]
     cpar_top = ctop_f - ctot_u * cu
-    ef_model = g_amp * cq_f / ctop_f
+    ef_model = g_amp * cq_f / ctop_f * (1 + j)
     fig = {
         "ef_tran": ef_tran, "ef_cal": ef_cal, "ef_model": ef_model,
         "agree_pct": 100 * (ef_model / ef_tran - 1),
         "cal_agree_pct": 100 * (ef_cal / ef_tran - 1),
         "g_amp": g_amp, "g_insitu": g_insitu, "ctot_cu": ctot_u,
         "cpar_top_ff": cpar_top * 1e15, "cq_ff": (cq_f - cef_u * cu) * 1e15, "r_top_ohm": r_top,
+        "jump_pct": 100 * j,
     }
     for name, v in fig.items():
         print(f"{name} = {v:.5g}")

@@ -5,8 +5,9 @@ Review F-1 and L-5: the trim must reach k = 1 on every die. One transient on tra
 (benches/lib/kmeas.py: mgs_cdac's real top plates with its drivers held at mid code, mgs_comp's
 input on them, mgs_resamp and mgs_efcaps, run through the converter's frame): a warm-up group
 (not read: the frames after the reset period) and two measurement groups, k at trim code 0 and
-at code 15, with residues of 1 LSB (the conversion's size, as bench calib). k = G*Cef/Ctot, so
-(k - 1) is the gain error that the trim must cancel. Run by signoff once per corner and sample
+at code 15, with residues of 1 LSB (the conversion's size, as bench calib), and the two frames
+of the share switches' charge j. k = G*Cef/Ctot (1 + j) (benches/lib/kmeas.py), so (k - 1) is
+the gain error that the trim must cancel. Run by signoff once per corner and sample
 (the header carries the sample's mismatch draw).
 
 Prints (name = number):
@@ -14,6 +15,7 @@ Prints (name = number):
   range_hi_pct   k(15) - 1, %  (must be above +0.5)
   span_pct       k(15) - k(0), % of the target
   k_lo, k_hi     k at codes 0 and 15
+  jump_pct       j, %
 Exits non-zero, printing no figure, when the simulation fails or a group cannot be read.
 """
 import os
@@ -22,7 +24,7 @@ import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from mgs import Setup, Frames  # noqa: E402
-from kmeas import add_group, deck, frame_rows, k_of  # noqa: E402
+from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: E402
 
 
 def main():
@@ -31,11 +33,13 @@ def main():
     add_group(fr, 0, "lsb")   # warm-up, not read
     lo = add_group(fr, 0, "lsb")
     hi = add_group(fr, 15, "lsb")
+    jmp = add_jump(fr)
     t0 = time.time()
     out = s.run(deck(s, fr, "kspread: k at trim codes 0 and 15"), "kspread")
     rows = frame_rows(out, len(fr.frames))
-    k_lo, _, _ = k_of(rows, lo, "lsb")
-    k_hi, _, _ = k_of(rows, hi, "lsb")
+    j = jump_of(rows, jmp)             # the conversion's k is k (1 + j) (benches/lib/kmeas.py)
+    k_lo = k_of(rows, lo, "lsb")[0] * (1 + j)
+    k_hi = k_of(rows, hi, "lsb")[0] * (1 + j)
     seed = os.environ.get("SIGNOFF_SEED", "-")
     sys.stderr.write(f"kspread: {len(fr.frames)} frames in {time.time() - t0:.0f} s at {s.corner}"
                      f" (seed {seed})\n")
@@ -45,6 +49,7 @@ def main():
         "span_pct": 100 * (k_hi - k_lo),
         "k_lo": k_lo,
         "k_hi": k_hi,
+        "jump_pct": 100 * j,
     }
     for name, v in fig.items():
         print(f"{name} = {v:.5f}")

@@ -3,7 +3,9 @@
 
 One transient on transistors (benches/lib/kmeas.py): one mgs_core with held controls (the CDAC's
 drivers at mid code, the comparator's clock low, no sampling), its amplifier and slots run
-through the converter's frame. k = G*Cef/Ctot, so k = 1 is the target gain and (k - 1) the gain error.
+through the converter's frame. k = G*Cef/Ctot (1 + j), with j the share switches' charge that
+the conversion's residue carries into the amplifier (benches/lib/kmeas.py), so k = 1 is the
+target gain and (k - 1) the gain error.
 k is measured with residues of 1 LSB (the conversion's size; second plan review, case 3), and once at
 code 8 with the search's step S (20 LSB) to print how much the gain moves with the swing.
 
@@ -16,6 +18,7 @@ Prints (name = number):
   range_lo_pct, range_hi_pct   k(0) - 1 and k(15) - 1, %
   k_swing_pct    k at S over k at 1 LSB, minus 1, % (code 8)
   g_mid          the amplifier's closed-loop gain in place at code 8
+  jump_pct       j, % (in every k above)
 The search and the gain it leaves are the calib bench's (benches/calib.py).
 Writes trim_k.csv (code, k, gain) in its work folder.
 """
@@ -25,7 +28,7 @@ import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from mgs import Setup, Frames  # noqa: E402
-from kmeas import add_group, deck, frame_rows, k_of  # noqa: E402
+from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: E402
 
 
 def main():
@@ -34,13 +37,16 @@ def main():
     add_group(fr, 0, "lsb")   # a first group, not read: the frames after the reset period
     groups = [(c, "lsb", add_group(fr, c, "lsb")) for c in range(16)]
     groups.append((8, "S", add_group(fr, 8, "S")))
+    jmp = add_jump(fr)
     t0 = time.time()
     out = s.run(deck(s, fr, "trim: k at all 16 trim codes"), "trim")
     rows = frame_rows(out, len(fr.frames))
     ks, gs = {}, {}
     k_s = None
+    j = jump_of(rows, jmp)
     for code, kind, idx in groups:
         k, g, r = k_of(rows, idx, kind)
+        k *= 1 + j                      # the conversion's k (benches/lib/kmeas.py)
         if kind == "lsb":
             ks[code], gs[code] = k, g
         else:
@@ -62,6 +68,7 @@ def main():
         "range_hi_pct": 100 * (ks[15] - 1),
         "k_swing_pct": 100 * (k_s / ks[8] - 1),
         "g_mid": gs[8],
+        "jump_pct": 100 * j,
     }
     sys.stderr.write(f"trim: {len(fr.frames)} frames in {time.time() - t0:.0f} s at {s.corner}\n")
     for c in range(16):

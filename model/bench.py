@@ -23,6 +23,10 @@ extractions apply; from make, a header for CORNER/VDD/TEMP and the leaf files):
           the conversion's, review F-4): Ctot = the differential charge per volt; then a lone
           AC source on an unshared Cef unit's node: Cq (the unit with its switch junctions,
           what holds the written charge); then the comparator's input capacitance (clock low).
+  jump    mgs_core with held controls through three frames (benches/lib/kmeas.py add_jump): a
+          cleared slot's three units shared while half of Cs steps by +S, then -S; j = the top
+          plates' step when the share opens at c9, per volt of residue (the share switches'
+          channel charge, which the conversion's residue carries into the amplifier).
   bootsw  two mgs_bootsw, each driving a sampling nfet of the MSB's size onto 128 Cu, with the
           other eight bits' sampling gates as their load, a -1 dBFS sine at fs/16 and 16 frames
           of tracking: the differential held value at each sampling instant (rst_top opening)
@@ -32,14 +36,14 @@ The comparator's noise is not simulated (a transient noise run does not fit the 
 worst of the corners' .noise estimates in docs/notes.md (comparator first cut: 158..283 uV),
 283 uV at the top plates, at every corner. Its share of the budget is shaped and small.
 
-Then k(code) = G(code) * Cq / Ctot, mgs_model.search (the vote logic) for the trimmed code,
+Then k(code) = G(code) * Cq / Ctot * (1 + j), mgs_model.search (the vote logic) for the trimmed code,
 and mgs_model.convert with a -1 dBFS coherent tone (N = 4096, bin 61: 148.9 kHz, so that
 HD2 and HD3 fall in the band), seeded from $SIGNOFF_SEED.
 
 Prints (name = number): sndr_db, sfdr_db, the budget in uV (bud_*), k_trim, trim_code,
 trim_err_pct (100 (k_trim - 1)), cal_err, best_code (the smallest |k - 1| of the model's k per
 code), code_error (|trim_code - best_code|), cm_root, k_model (k at code 8), g8 (G at code 8),
-gcm_ratio, vn_amp_uv, ctot_ff, cq_ff, cdac_ff, ccmp_ff, cxp_ff, a2, a3, cmp_offset_mv,
+gcm_ratio, vn_amp_uv, ctot_ff, cq_ff, cdac_ff, ccmp_ff, cxp_ff, a2, a3, cmp_offset_mv, jump_pct,
 dnl_max_lsb (the DAC's worst step from the simulated weights).
 Any failed simulation or unread figure exits non-zero with a message; no figure is printed then.
 """
@@ -54,7 +58,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, HERE)
-from mgs import Setup, fail, values  # noqa: E402
+from mgs import Frames, Setup, fail, values  # noqa: E402
+from kmeas import add_jump, deck as k_deck, frame_rows, jump_of  # noqa: E402
 import mgs_model as M  # noqa: E402
 
 F_AC = 1e6
@@ -433,6 +438,15 @@ def main():
     times["share"] = time.time() - t
 
     t = time.time()
+    fr = Frames(s.vdd, kick_lines=["s1p", "s1n"])
+    jmp = add_jump(fr, CODE_MID)
+    jump = jump_of(frame_rows(s.run(k_deck(s, fr, "model: the share switches' charge"), "jump"),
+                              len(fr.frames)), jmp)
+    if not -0.1 < jump < 0.1:
+        fail(f"model: the share switches' charge reads j = {jump:.4g}")
+    times["jump"] = time.time() - t
+
+    t = time.time()
     deck, samp, amp, fin = bootsw_deck(s)
     a2, a3, g_sw = bootsw_fit(s.run(deck, "bootsw"), samp, amp, fin)
     times["bootsw"] = time.time() - t
@@ -461,7 +475,7 @@ def main():
     # the top plate's node while it is sampled: everything but the three shared Cef nodes
     c_samp = ctot - 3 * cq
 
-    k_codes = [g[c] * cq / ctot for c in range(16)]
+    k_codes = [g[c] * cq / ctot * (1 + jump) for c in range(16)]
     g8 = g[CODE_MID]
     p = M.Params(k_codes, wp, wn, c_dac, ctot, c_in, c_x, c_f, cq, onoise / g8, CMP_SIGMA, vos,
                  gcm / g8, s.temp, a2=a2, a3=a3, c_samp=c_samp)
@@ -487,7 +501,7 @@ def main():
         "cq_ff": cq * 1e15, "cdac_ff": c_dac * 1e15, "ccmp_ff": ccmp * 1e15,
         "cin_ff": c_in * 1e15, "cin_units_ff": cin_units_ff, "cx_ff": c_x * 1e15, "a2": a2, "a3": a3, "hd3_dbc": 20 * math.log10(
             max(abs(a3) * (M.VFS / 2 * 10 ** (DBFS / 20)) ** 2 / 4, 1e-12)),
-        "cmp_offset_mv": vos * 1e3, "dnl_max_lsb": dnl,
+        "cmp_offset_mv": vos * 1e3, "dnl_max_lsb": dnl, "jump_pct": 100 * jump,
     })
     for name, v in fig.items():
         if isinstance(v, float) and (math.isnan(v) or math.isinf(v)):

@@ -24,10 +24,13 @@
 // STARTUP_FRAMES passes to mgs_ctrl: a transistor bench that holds rst_n low for the stated
 // start-up time itself builds the library with -GSTARTUP_FRAMES=0 (benches/ctrl/build_cosim.sh
 // OUTDIR -GSTARTUP_FRAMES=0), so the search starts at once after reset; the hold is the RTL
-// bench's to check.
+// bench's to check.  S_LSB and ZF_SHIFT pass to mgs_ctrl the same way, for trial runs of the
+// search's step and baseline shift on transistors (the product keeps mgs_ctrl's defaults).
 
 module mgs_ctrl_cosim #(
-    parameter int STARTUP_FRAMES = 20
+    parameter int STARTUP_FRAMES = 20,
+    parameter int S_LSB          = 20,  // the search's step and baseline shift, as mgs_ctrl's
+    parameter int ZF_SHIFT       = 1
 ) (
     input  logic [8:0]  din,
     output logic [30:0] dq_a,
@@ -41,7 +44,7 @@ module mgs_ctrl_cosim #(
   logic [2:0]  chg, sa, sb, sc;
   logic [14:0] tc;
 
-  mgs_ctrl #(.STARTUP_FRAMES(STARTUP_FRAMES)) u_ctrl (
+  mgs_ctrl #(.STARTUP_FRAMES(STARTUP_FRAMES), .S_LSB(S_LSB), .ZF_SHIFT(ZF_SHIFT)) u_ctrl (
       .clk       (din[8]),
       .rst_n     (din[7]),
       .cal_start (din[6]),

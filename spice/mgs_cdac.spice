@@ -64,7 +64,23 @@ XMp bot pg vrefp vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29
 XMn bot ng vrefn vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends mgs_cdac_bit
 
-* ---- a three-level driver (vrefp / vcm / vrefn) for the N dummy and the step array ----
+* ---- the N dummy's cell: a bit cell whose low leg goes to vcm through an lvt transmission gate.
+* A plain nfet passing vcm (0.9 V) has little overdrive at ss and 1.7 V (its source at 0.9 V
+* raises its threshold), as every other switch to vcm here is an lvt transmission gate: so is
+* this one (w = 0.42: 17 kohm*um / 0.42 = 40 kohm against ~6 fF of 1 Cu and junctions, tau =
+* 0.25 ns) [O-r4]. The zero-find's 1/4-LSB trial settles within 3 ns at ss_hot either way (the
+* search's frames at ss_hot, 2026-12-21: the top plates the same to 0.002 mV at c8).
+.subckt mgs_cdac_bitcm vdd vss vrefp vcm vin vg en enb d bot ws=0.42 wp=0.42 wm=0.42
+XMs bot vg vin vss sky130_fd_pr__nfet_01v8 W={ws} L=0.15 ad={0.29*ws} as={0.29*ws} pd={2*ws+0.58} ps={2*ws+0.58}
+XG1 vdd vss en d pg mgs_cdac_nand2
+XG2 vdd vss enb d ng mgs_cdac_nor2
+XI1 vdd vss ng ngb mgs_cdac_inv
+XMp bot pg vrefp vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMcn bot ng vcm vss sky130_fd_pr__nfet_01v8_lvt W={wm} L=0.15 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58}
+XMcp bot ngb vcm vdd sky130_fd_pr__pfet_01v8_lvt W={wm} L=0.35 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58}
+.ends mgs_cdac_bitcm
+
+* ---- a three-level driver (vrefp / vcm / vrefn) for the step array ----
 * up = 1 -> vrefp, dn = 1 -> vrefn, neither (or both) -> vcm through an lvt transmission gate
 * (size/switch.csv: 17 kohm*um at 0.9 V, ss_cold; w = 2 um -> 8.5 kohm for a 20 Cu half:
 * tau = 0.45 ns) [O-r4].
@@ -137,10 +153,10 @@ XDn3 vdd vss vrefp vrefn vinn vgn en smp b3b bn3 mgs_cdac_bit ws=0.42 wp=0.5 wn=
 XDn2 vdd vss vrefp vrefn vinn vgn en smp b2b bn2 mgs_cdac_bit
 XDn1 vdd vss vrefp vrefn vinn vgn en smp b1b bn1 mgs_cdac_bit
 XDn0 vdd vss vrefp vrefn vinn vgn en smp b0b bn0 mgs_cdac_bit
-* N dummy: samples vinn like the others; driven to vrefp (f2 = 0) or vcm (f2 = 1). The bit
-* driver's vrefn leg is replaced by vcm, so it is a bit cell with vrefn -> vcm and d = not f2.
+* N dummy: samples vinn like the others; driven to vrefp (f2 = 0) or vcm (f2 = 1): the bit
+* cell with its low leg an lvt TG to vcm (mgs_cdac_bitcm) and d = not f2.
 XIf2 vdd vss f2 f2b mgs_cdac_inv
-XDnd vdd vss vrefp vcm vinn vgn en smp f2b bnd mgs_cdac_bit
+XDnd vdd vss vrefp vcm vinn vgn en smp f2b bnd mgs_cdac_bitcm
 
 * -- step array Cs: two halves of 20 Cu per side, three-level drivers --
 XCs1p topp bs1p sky130_fd_pr__cap_mim_m3_1 W=1 L=1 m=20 mult=20

@@ -20,6 +20,17 @@ to the other (20 LSB, the step the search uses: second plan review, case 1).
 Every voltage is read from the simulation: R = the top-plate difference just before the top
 reset minus after it, Delta = the difference after the share settles minus before it; the
 slot's voltage (for the in-place gain G) is read 2 ns after chg opens.
+
+The share switches' charge (the conversion's k): in conversion three Cef units sit on the top
+plates until posedge c9, and their transmission gates, opening there, leave on the top plates a
+channel charge that follows the top plates' voltage, so the residue that the amplifier reads at
+c10 is (1 + j) times the one the comparator decided on at c9 (plus a fixed offset). The write
+frames above share nothing, so k_of gives k = G Cef/Ctot without it; the conversion's k, the one
+in NTF(z) = 1 - k (2 z^-1 - z^-2) and the one the search trims, is k (1 + j). add_jump adds two
+frames that share a cleared slot's three units while one half of Cs steps by +S and -S (the
+search's swing, for a large step to read), and jump_of returns j from them: the step between c9
+(before the share opens) and c10, per volt of residue at c9. j is 1.9% at tt on the drawn
+amplifier (docs/notes.md, "the search read the gain 2% high").
 """
 from mgs import Frames, fail, values, TCLK, THALF  # noqa: F401
 
@@ -47,6 +58,26 @@ def add_group(fr, code, kind):
            fr.add(write=0, tc=code, kick=k[2]), fr.add(write=1, tc=code, kick=k[3]),
            fr.add(tc=code, **share)]
     return idx
+
+
+def add_jump(fr, code=8):
+    """Two frames for j (above): slot 2's three units shared from c0 fall to c9 rise, a +S then
+    a -S step of half 1 of Cs at c1 fall, slot 2 cleared in each frame's chg window (no slot is
+    written). Put them after the groups: they leave half 1 of Cs at vrefn."""
+    share = dict(sa=[2], sc=[2], clear=[2])
+    return [fr.add(tc=code, kick=KICKS["S"][0], **share), fr.add(tc=code, kick=KICKS["S"][1], **share)]
+
+
+def jump_of(rows, idx):
+    """j from the two frames of add_jump: the top plates' step from c9 to c10, per volt of their
+    residue at c9 (differences of the +S and -S frames, so the fixed part cancels)."""
+    p, m = (rows[i] for i in idx)
+    v9 = lambda r: r[1] - r[3]         # residue at c9 rise (before the share opens)
+    jump = lambda r: r[2] - r[1]       # its step up to c10
+    den = v9(p) - v9(m)
+    if abs(den) < 1e-3:
+        fail("j: the +S and -S frames left no residue: the step did not reach the top plates")
+    return (jump(p) - jump(m)) / den
 
 
 def deck(setup, fr, title, inject=()):

@@ -320,6 +320,28 @@ cause, its fix):
   reset, the slot's kT/C, the sampling of A+ and A-) and B's own sampling, with no factor 2. Fix:
   sqrt(2 kT Csamp)/Cdac, with Csamp from the share-state run; the vote's noise as that sum
   (model bench at tt, extracted: sampling 52.6 uV in band in place of 39.1).
+- **The search read the gain 2% high.** On transistors at the five corners it ended 2 to 3
+  steps below the code whose k was nearest 1 (attempt 1 below). Measured (the search's first
+  frames at tt with the top plates read before each firing, scratch decks of the calib bench,
+  2026-12-21 11:17..11:35): the zero-find put the baseline within 0.002 mV of the comparator's
+  threshold, the A frames moved the top plates by -46.85 and +46.85 mV (S = 20.00 LSB of
+  2.342 mV), and the first B frame read +1.706 mV, +0.73 LSB, where q + 2 (k - 1) S with k(8)
+  from the trim bench gives -0.13 LSB. With S at 10, 20 and 30 LSB (S from the CDAC's bits for
+  10 and 30) B read +0.43, +0.73 and +0.96 LSB: a gain, 1.6..2.0% of 2S, not an offset. Cause:
+  in every frame three Cef units sit on the top plates until the share opens at posedge c9, and
+  their transmission gates, opening, leave a channel charge that follows the top plates'
+  voltage (half of the channel's dQ/dV of each gate goes to the top plate): the top plates step
+  by j = 1.87% of their voltage between c9 and c10, so the amplifier reads (1 + j) times the
+  residue the comparator decided on (a kmeas deck with and without the three units shared, tt:
+  +1.90% at +-20 LSB, +1.81% at +-1 LSB, 0.00% without the share; a fixed -0.11 mV besides).
+  The conversion's k, the one in the NTF and the one the search trims, is therefore
+  k (1 + j); the k benches (benches/lib/kmeas.py) shared nothing in their write frames and read
+  k without j, 1.9% low, so their "best code" was two steps too high and the search was right.
+  Fix: kmeas reads j in the same transient (two frames that share a cleared slot's units while
+  half of Cs steps by +-S: add_jump, jump_of) and calib, trim, kspread, efcoef and the model
+  give k (1 + j), printing j as jump_pct. The design is unchanged; opening the shares after the
+  top reset (when the top plates sit at vcm) would remove j's dependence on the residue, at the
+  cost of a new frame for the search's A frames (left for a later change).
 
 ## Decisions that change the plan
 
