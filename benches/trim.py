@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""trim bench: the residue amplifier's gain as the EF coefficient k at all 16 trim codes.
+"""The k table: the residue amplifier's gain as the EF coefficient k at all 16 trim codes
+(`make trim`; the calib bench runs the same table beside the search and prints it).
 
 One transient on transistors (benches/lib/kmeas.py): one mgs_core with held controls (the CDAC's
 drivers at mid code, the comparator's clock low, no sampling), its amplifier and slots run
 through the converter's frame. k = G*Cef/Ctot (1 + j), with j the share switches' charge that
 the conversion's residue carries into the amplifier (benches/lib/kmeas.py), so k = 1 is the
-target gain and (k - 1) the gain error.
-k is measured with residues of 1 LSB (the conversion's size; second plan review, case 3), and once at
-code 8 with the search's step S (20 LSB) to print how much the gain moves with the swing.
+target gain and (k - 1) the gain error. k is measured with residues of 1 LSB (the conversion's
+size; second plan review, case 3), and once at code 8 with the search's step S (20 LSB) to print
+how much the gain moves with the swing.
 
-Prints (name = number):
+Figures (name = number):
   spread_pct     gain error before trim (code 8, the reset code), %
   best_code      the code with the smallest |k - 1|
   best_err_pct   that code's gain error, %
@@ -19,7 +20,6 @@ Prints (name = number):
   k_swing_pct    k at S over k at 1 LSB, minus 1, % (code 8)
   g_mid          the amplifier's closed-loop gain in place at code 8
   jump_pct       j, % (in every k above)
-The search and the gain it leaves are the calib bench's (benches/calib.py).
 Writes trim_k.csv (code, k, gain) in its work folder.
 """
 import os
@@ -31,15 +31,15 @@ from mgs import Setup, Frames  # noqa: E402
 from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: E402
 
 
-def main():
-    s = Setup("trim")
+def table(s):
+    """The k table on Setup s: ({code: k}, figures); the figures as listed above."""
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
     add_group(fr, 0, "lsb")   # a first group, not read: the frames after the reset period
     groups = [(c, "lsb", add_group(fr, c, "lsb")) for c in range(16)]
     groups.append((8, "S", add_group(fr, 8, "S")))
     jmp = add_jump(fr)
     t0 = time.time()
-    out = s.run(deck(s, fr, "trim: k at all 16 trim codes"), "trim")
+    out = s.run(deck(s, fr, "the k table: k at all 16 trim codes"), "trim")
     rows = frame_rows(out, len(fr.frames))
     ks, gs = {}, {}
     k_s = None
@@ -70,9 +70,14 @@ def main():
         "g_mid": gs[8],
         "jump_pct": 100 * j,
     }
-    sys.stderr.write(f"trim: {len(fr.frames)} frames in {time.time() - t0:.0f} s at {s.corner}\n")
+    sys.stderr.write(f"k table: {len(fr.frames)} frames in {time.time() - t0:.0f} s at {s.corner}\n")
     for c in range(16):
         sys.stderr.write(f"  code {c:2d}: k = {ks[c]:.5f}  G = {gs[c]:.4f}\n")
+    return ks, fig
+
+
+def main():
+    _, fig = table(Setup("trim"))
     for name, v in fig.items():
         print(f"{name} = {v:.4f}" if isinstance(v, float) else f"{name} = {v}")
 

@@ -350,6 +350,10 @@ cause, its fix):
   current is switched by series devices under the tail and the loads.
 - **The amplifier's inputs reset to vr (~0.86 V), not vcm**, for headroom (above).
 
+- **The N dummy's vcm leg is an lvt transmission gate** (mgs_cdac_bitcm), as every other switch
+  to vcm in the design: the first cut passed vcm through the bit cell's plain nfet, which has
+  little overdrive at ss and 1.7 V. Found while reading the search's frames at ss_hot; the 1/4-LSB
+  trial settled within 3 ns there either way (the top plates the same to 0.002 mV at c8).
 - **The comparator's outputs return to zero** (both low while clk is low); the plan's output SR
   latch is left out, so that "both low" at the controller's read is an unresolved decision,
   which the controller counts (architecture section 3).
@@ -480,7 +484,18 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
    share switches' charge, which differs between the zero-find frames (slot Y's three units
    straight: sa2, sc2) and the B frames (sc0 straight, sb1 crossed, sc2 straight), so the
    restored baseline is not the B frame's zero; and what a slot keeps of its previous content
-   where the amplifier settles slowly. Open.
+   where the amplifier settles slowly.
+2. The cause measured (failures above, "The search read the gain 2% high"): the k benches read
+   k without the share switches' charge j, which the conversion and the search both carry. The
+   benches now give k (1 + j); the design is unchanged. The calib bench at the five corners
+   side by side with ngspice's trtol held at 7 (below) (`signoff sim ... calib -j 5`,
+   2026-12-21 11:40..12:12): tt code 6 = best 6, gain error -0.001%; ff_cold 6 = best, +0.31%;
+   ff_hot 7 = best, +0.15%; ss_cold 6 (best 8, -1.91%) and ss_hot 11 (best 8, +2.39%), 64
+   conversions and no cal_err everywhere; j = 1.89% tt, 2.00% ff_cold, 1.99% ff_hot, 1.12%
+   ss_cold, 1.29% ss_hot. The two slow corners are the simulation's, not the design's: the
+   same frames at ss_hot with trtol 1 and 7 left the top plates 1.2 mV apart after the
+   zero-find (charge lost on the floating top plates under the looser truncation control), so
+   trtol 7 was dropped and the slow corners are judged by the next full run.
 
 ## Runs
 
@@ -540,7 +555,18 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
   against 266.2 uW: the coarser steps integrate the current spikes differently); reltol 3e-4 in
   the k benches (calib at tt: every k within 2e-4 of the run at 1e-4, 663 s against 958 s); the
   resamp deck's step ceiling 100 ps instead of 25 ps (ss_hot on the extraction: every figure to
-  0.05% of its value or 0.03 mV, 231 s against 687 s). Tried and dropped on the converter deck
+  0.05% of its value or 0.03 mV, 231 s against 687 s). Tried and dropped on the converter deck: ngspice's trtol kept at 7 (`set xtrtol=7`; with
+  the controller's XSPICE device ngspice lowers it to 1 for the whole circuit): 1.4x faster
+  (the search's first seven frames at tt in 188 s against 262 s, the same decisions), but at
+  ss_hot the top plates after the zero-find sat 1.2 mV (0.5 LSB) from the trtol-1 run, and
+  the search ended three codes off (scratch decks of the calib bench, 2026-12-21 12:00..12:20).
+  Where the converter's frame goes (ngspice's rusage, the same scratch decks at tt): a frame of
+  the converter deck takes ~780 time points and ~3000 Newton iterations (the zero-find and
+  conversion frames), a k frame of benches/lib/kmeas.py ~280 and ~990, at the same cost an
+  iteration; the start-up hold ~120 points a frame's time. The converter's controller changes
+  some output at almost every half cycle (the comparator's clock, the bit lines), and each edge
+  restarts the step control.
+  Also tried and dropped on the converter deck
   (11 conversions, tt): the controller's output edges at 100 ps instead of 20 ps (no faster, one
   code changed), method=gear (28637 time points against 22075, slower), trtol 20 (the same
   22075 points: the frame's time points are set by the controller's edges and the comparator,
