@@ -8,8 +8,9 @@ export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/mgs_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 # MGS_SKY130HD: the RTL's clock gates as the platform's integrated clock-gating cell
 # OPENROAD_CLKGATE (with OPENROAD_CLKGATE defined, the platform's file for it, read with the
-# RTL, makes it the kit's latch-based gate sky130_fd_sc_hd__dlclkp_1), and the decision flops'
-# selections as the kit's sky130_fd_sc_hd__mux4_1 on cmp_p/cmp_n
+# RTL, makes it the kit's latch-based gate sky130_fd_sc_hd__dlclkp_1), and the cells on the
+# comparator's path as the kit's (the comparator's AND, the decision gates and muxes, the
+# ports' XORs: rtl/mgs_ctrl.sv, its header)
 export VERILOG_DEFINES    = -D MGS_SKY130HD -D OPENROAD_CLKGATE
 # ABC's delay target: the half-cycle paths between the two edges (the flow's own parse of the
 # SDC finds no number in `-period $period`)

@@ -33,7 +33,8 @@ set_input_delay {*}$outside -min 0.1 $host_in
 # resets in the low phase).
 set cmp_in [get_ports {cmp_p cmp_n}]
 if {[info exists ::mgs_cmp_loop_ns]} {
-    # generated clock on the output port cmp_clk (ck_p ^ ck_n): clk's edges, through the flops
+    # generated clock on the output port cmp_clk (dclk AND the comparator's enable): clk's
+    # edges, through the gates and the tree
     create_generated_clock -name cmp_clk -source [get_ports clk] -edges {1 2 3} [get_ports cmp_clk]
     set_propagated_clock [get_clocks cmp_clk]
     set_input_delay -clock cmp_clk -max $::mgs_cmp_loop_ns $cmp_in

@@ -128,15 +128,23 @@
 // the decision flops b_c, f_c take the trial state at negedge c0 and the decisions at negedge
 // c1..c8.
 //
-// cmp_clk is clk AND an enable from a falling-edge flop (it changes only while clk is low, so
-// cmp_clk cannot glitch, and reset clears it at once), on for the high phases of c1..c8; the
-// first cut made it the XOR of two flops, 1.7 ns after the clock at the slow corner.
+// cmp_clk is the decision flops' gated clock dclk AND an enable from a falling-edge flop (it
+// changes only while clk is low, so cmp_clk cannot glitch, and reset clears it at once), on
+// for the high phases of c1..c8; the first cut made it the XOR of two flops, 1.7 ns after the
+// clock at the slow corner, the second clk AND the enable, which left the port with its own
+// chain of hold buffers in front of the comparator loop.  Taken from dclk's tree, the
+// comparator's rise and the decision flops' capture share every clock buffer up to the AND,
+// and the flops see their edge a fixed part of the tree later (flow/post_cts.tcl places it).
 // The decision flops (b_c, f_c, the overload flag, the vote, and dq/uq: the decision and the
-// unresolved flag of the last firing) sit on their own gated clock dclk, on for c0..c8, and
-// take the comparator through one selection: both possible next values of every one are
-// formed beforehand from registered state (the one-hot trial bit tr, shifted on the rising
-// edge, and the trial state ld_* registered at posedge c0), and dec = cmp_n & ~cmp_p only
-// picks one.  The counts (the Z2 majority, the B vote) run a firing behind on dclk from dq;
+// unresolved flag of the last firing) sit on their own gated clock dclk, on for c0..c8, taken
+// as the rising edge of its inverse dclk_n, and take the comparator through one selection:
+// both possible next values of every one are formed beforehand from registered state (the
+// one-hot trial bit tr, shifted on the rising edge, and the trial state ld_* registered at
+// posedge c0), and the decision dec = cmp_n & ~cmp_p only picks one.  The ports b and f have
+// XORs of their own that drive the port alone; each decision flop drives that XOR and one
+// inverter, behind which the logic inside reads it (bq, fq: b and f as read inside; dout and
+// fz take them at posedge c9, zc and zf take dout and fz at posedge c10 of Z1 and Z2, a cycle
+// later).  The counts (the Z2 majority, the B vote) run a firing behind on dclk from dq;
 // the vote's last firing is taken with the decision itself, the vote is read at posedge c9 and
 // decided at posedge c10 of B.  The baseline count of B is formed in two frames (its sum at
 // posedge c10 of A-, its clamp at posedge c10 of A+), each within a cycle.
@@ -157,11 +165,14 @@
 // Each clock gate is a latch open while clk is low and an AND (g_ckgate below), and each
 // decision flop's selection a conditional (g_dsel below).  With MGS_SKY130HD defined (the flow
 // defines it, flow/config.mk) the gate is the flow's integrated clock-gating cell
-// OPENROAD_CLKGATE, which the flow maps to the kit's, and the selection the kit's 2:1 mux
-// sky130_fd_sc_hd__mux2_1 with dec on its select: the comparator reaches each decision flop
-// through the one gate of dec and one mux, which synthesis would otherwise fold into deeper
-// logic (the 4:1 mux with cmp_p and cmp_n on its selects was slower: 1.3 ns at the slow
-// corner with their thirteen loads).
+// OPENROAD_CLKGATE, which the flow maps to the kit's, and the cells on the comparator's path
+// are the kit's, which synthesis would otherwise fold into deeper logic: the comparator's AND
+// (and2_4), dclk's inverter (clkinv_2), ndec = ~dec three times at the ports (nand2b_4, five
+// muxes each) and each selection the inverting 2:1 mux of the inverted next values on ndec
+// (mux2i_1), the ports' XORs (xor2_4) and the decision flops' inverters (inv_1).  The
+// comparator reaches each decision flop through two gates, 0.65 ns at the slow corner (the
+// 4:1 mux with cmp_p and cmp_n on its selects took 1.3 ns with their thirteen loads, and the
+// 2:1 mux on one dec gate through a fanout buffer 1.3 ns).
 
 module mgs_ctrl #(
     parameter int S_LSB          = 20,  // the votes' step S in LSB: 20 = a half of Cs (above)
@@ -248,17 +259,17 @@ module mgs_ctrl #(
   logic [7:0] unresolved;  // saturating count of unresolved decisions (read by the RTL bench)
   logic gck0, gck9, gck10, gck15, gcks, gcku;
 
-  // the comparator's clock: clk AND an enable from a falling-edge flop (it changes only while
-  // clk is low, so the AND cannot glitch), high from negedge c0 to negedge c8: the high phases
-  // of c1..c8.  Reset clears the enable at once, so cmp_clk is low in reset.
+  // the comparator's clock: the decision clock dclk (below) AND an enable from a falling-edge
+  // flop (it changes only while clk is low, so the AND cannot glitch), high from negedge c0 to
+  // negedge c8: the high phases of c1..c8, all of which dclk passes.  Reset clears the enable
+  // at once, so cmp_clk is low in reset.  Taken from dclk, the comparator's clock and the clock
+  // of the flops that read its decision share every buffer up to the AND (the loop below).
   // The A frames of the search read no decision: the comparator stays idle in them (no
   // firing, no kickback on the top plates while the step is set up, and its power saved).
   logic cmp_on;  // this frame reads the comparator (set below, with the frame kinds)
   always_ff @(negedge clk or negedge arst_n)
     if (!arst_n) ck_en <= 1'b0;
     else         ck_en <= st07 & cmp_on;    // on from negedge c0 to negedge c8
-
-  assign cmp_clk = clk & ck_en;
 
   // The other gates: a latch open while clk is low and an AND (or the kit's cell, below).  The
   // enables, in the order of the gates' outputs; each is also on while the first synchroniser
@@ -298,21 +309,43 @@ module mgs_ctrl #(
   assign gcku  = gck[5];
   assign dclk  = gck[6];
 
+`ifdef MGS_SKY130HD
+  sky130_fd_sc_hd__and2_4 u_cmp_ck (.X(cmp_clk), .A(dclk), .B(ck_en));
+`else
+  assign cmp_clk = dclk & ck_en;
+`endif
+
+  // The decision flops take dclk's falling edges as the rising edges of its inverse: at the
+  // slow corner the kit's rising-edge flop with reset (sky130_fd_sc_hd__dfrtp) needs its data
+  // from 0.29 ns before the edge to 0.09 ns before it, its falling-edge flop (dfrtn) from
+  // 0.38 ns before to 0.13 ns after, and the comparator's decision is there only from its
+  // decision time until just after cmp_clk falls.
+  logic dclk_n;
+`ifdef MGS_SKY130HD
+  sky130_fd_sc_hd__clkinv_2 u_dclk_n (.Y(dclk_n), .A(dclk));
+`else
+  assign dclk_n = ~dclk;
+`endif
+
   // ---------------------------------------------------------------- comparator decisions
   // dec: a clean cmp_n (the trial is below the input: bit = 1); unresolved (cmp_p = cmp_n)
   // reads 0 and is counted.
-  logic dec, unres, dq;
-  assign dec   = cmp_n & ~cmp_p;
+  // ndec = ~dec, formed three times at the ports (each gate drives five of the decision flops'
+  // 13 muxes; an inverter on cmp_p before a NAND was no faster, as cmp_n's load grew)
+  logic [2:0] ndec;
+  logic       unres, dq;
+`ifdef MGS_SKY130HD
+  for (genvar i = 0; i < 3; i++) begin : g_ndec
+    sky130_fd_sc_hd__nand2b_4 u_n (.Y(ndec[i]), .A_N(cmp_p), .B(cmp_n));
+  end
+`else
+  assign ndec  = {3{~(cmp_n & ~cmp_p)}};
+`endif
   assign unres = ~(cmp_n ^ cmp_p);
 
-  always_ff @(negedge dclk or negedge arst_n)  // negedge c0..c8 (c0's is never read)
-    if (!arst_n) begin
-      dq <= 1'b0;
-      uq <= 1'b0;
-    end else begin
-      dq <= dec;
-      uq <= unres;
-    end
+  always_ff @(posedge dclk_n or negedge arst_n)  // negedge c0..c8 (c0's is never read)
+    if (!arst_n) uq <= 1'b0;
+    else         uq <= unres;
 
   always_ff @(posedge gcku or negedge arst_n)
     if (!arst_n) unresolved <= 8'd0;
@@ -404,7 +437,10 @@ module mgs_ctrl #(
   // ---------------------------------------------------------------- search registers
   // Rising edge, behind the search gate.  The decisions are counted from dq one rising edge
   // after each firing; the vote and the decision are made at posedge c10 of B.
-  logic [7:0] zc;        // Z1's code (posedge c9 of Z1)
+  logic [7:0] bq;        // b as the logic inside reads it (with the CDAC lines, below)
+  logic [1:0] fq;        // f likewise
+  logic [1:0] fz;        // f at posedge c9, beside dout (zf takes it a cycle later)
+  logic [7:0] zc;        // Z1's code (posedge c10 of Z1)
   logic [1:0] zf;        // Z2's fine units {f1, f2} (posedge c10 of Z2)
   logic       mcnt;      // Z2: the firing before the last read "not too high" (dclk)
   logic [3:0] hcnt;      // B: firings c1 up to the one before the last read "gain high" (dclk)
@@ -478,8 +514,8 @@ module mgs_ctrl #(
         fin     <= 1'b0;
         err     <= 1'b0;
       end
-      if (kind == K_Z1 && at8) zc <= b;          // posedge c9 of Z1
-      if (kind == K_Z2 && at9) zf <= f;          // posedge c10 of Z2: {f1, f2} before f clears
+      if (kind == K_Z1 && at9) zc <= dout;       // posedge c10 of Z1: its code, in dout since c9
+      if (kind == K_Z2 && at9) zf <= fz;          // posedge c10 of Z2: {f1, f2}, in fz since c9
       if (kind == K_AM && at9) bz <= base_s;     // posedge c10 of A-
       if (kind == K_AP && at9) base <= base_n;   // posedge c10 of A+: dnum, trim are final
       if (kind == K_Z2) begin                    // firings c1..c3 decide f1, c4..c6 f2
@@ -535,9 +571,34 @@ module mgs_ctrl #(
   logic [3:0] s_p, s_n;
 
   assign xb = b_p ^ B_OFS;
-  assign b  = xb ^ b_c;
+  assign s  = s_p ^ s_n;
+
+  // The decision's half cycle ends at the ports b and f: each has an XOR of its own, which
+  // drives the port alone, and each decision flop drives that XOR and one inverter, behind
+  // which the logic inside reads it (b_ci, f_ci; bq, fq: b and f as the logic inside reads them).
+  logic [7:0] b_ci;
+  logic [1:0] f_ci;
+`ifdef MGS_SKY130HD
+  logic [7:0] b_cn;
+  logic [1:0] f_cn;
+  for (genvar i = 0; i < 8; i++) begin : g_bport
+    sky130_fd_sc_hd__xor2_4 u_x (.X(b[i]), .A(xb[i]), .B(b_c[i]));
+    sky130_fd_sc_hd__inv_1  u_i (.Y(b_cn[i]), .A(b_c[i]));
+  end
+  for (genvar i = 0; i < 2; i++) begin : g_fport
+    sky130_fd_sc_hd__xor2_4 u_x (.X(f[i]), .A(f_p[i]), .B(f_c[i]));
+    sky130_fd_sc_hd__inv_1  u_i (.Y(f_cn[i]), .A(f_c[i]));
+  end
+  assign b_ci = ~b_cn;
+  assign f_ci = ~f_cn;
+`else
+  assign b_ci = b_c;
+  assign f_ci = f_c;
+  assign b = xb ^ b_c;
   assign f = f_p ^ f_c;
-  assign s = s_p ^ s_n;
+`endif
+  assign bq = xb ^ b_ci;
+  assign fq = f_p ^ f_ci;
 
   localparam logic [3:0] S_PP = 4'b0101;  // s1p, s2p: both halves at the P reference
   localparam logic [3:0] S_NP = 4'b0110;  // s1n, s2p: half 1 moved to N (-S)
@@ -620,8 +681,8 @@ module mgs_ctrl #(
       f_p <= 2'b00;
       s_p <= 4'b0000;
     end else if (kind != K_CONV || calnext) begin
-      b_p <= b_rs ^ b_c ^ B_OFS;
-      f_p <= f_c;                              // f = 0
+      b_p <= b_rs ^ b_ci ^ B_OFS;
+      f_p <= f_ci;                             // f = 0
       s_p <= s_rs ^ s_n;
     end
 
@@ -640,7 +701,7 @@ module mgs_ctrl #(
   // the next lower bit is set, the others hold (b = xb ^ b_c, xb steady during c0..c8)
   logic [7:0] trn, bhold, bc1, bc0;
   assign trn   = tr >> 1;  // trn[j]: bit j+1 is under trial
-  assign bhold = ~(tr | trn) & b_c;
+  assign bhold = ~(tr | trn) & b_ci;
   assign bc1   = st0 ? ld_b : ((tr | trn) & ~xb) | bhold;
   assign bc0   = st0 ? ld_b : (tr & xb) | (trn & ~xb) | bhold;
 
@@ -648,8 +709,8 @@ module mgs_ctrl #(
   // taken with the decision from the code's upper seven bits (final after negedge c7)
   logic ov1, ov0;
   logic ovl_q;
-  assign ov1 = (b[7:1] == 7'h7f);  // bit 0 decided 1: 255
-  assign ov0 = (b[7:1] == 7'h00);  // bit 0 decided 0: 0
+  assign ov1 = (bq[7:1] == 7'h7f);  // bit 0 decided 1: 255
+  assign ov0 = (bq[7:1] == 7'h00);  // bit 0 decided 0: 0
 
   // f in Z2: negedge c3 f = {decision, 1}, negedge c6 f = {f1, decision}; the decision is the
   // majority of the firing and the two before it (mcnt, dq)
@@ -660,8 +721,8 @@ module mgs_ctrl #(
   assign m1    = mcnt | dq;      // with this firing not too high: 2 of 3
   assign m2    = mcnt & dq;      // without it
   always_comb begin
-    fc1 = f_c;
-    fc0 = f_c;
+    fc1 = f_ci;
+    fc0 = f_ci;
     if (st0) begin
       fc1 = ld_f;
       fc0 = ld_f;
@@ -682,34 +743,42 @@ module mgs_ctrl #(
   assign vq0 = (hc7 >= 4'd3);  // c8 high
 
   // every decision flop's next value: dn1 on a clean cmp_n, dn0 otherwise
-  logic [11:0] dn1, dn0, dd;
-  assign dn1 = {vq1, ov1, fc1, bc1};
-  assign dn0 = {vq0, ov0, fc0, bc0};
-  for (genvar i = 0; i < 12; i++) begin : g_dsel
+  // (dd = dec ? dn1 : dn0, formed as the inverting mux of the inverted values on ndec; dq, the
+  // decision itself, through the same mux, so that the comparator's reset reaches no flop
+  // sooner than through one mux)
+  logic [12:0] dn1, dn0, nd1, nd0, dd;
+  assign dn1 = {1'b1, vq1, ov1, fc1, bc1};
+  assign dn0 = {1'b0, vq0, ov0, fc0, bc0};
+  assign nd1 = ~dn1;
+  assign nd0 = ~dn0;
+  for (genvar i = 0; i < 13; i++) begin : g_dsel
 `ifdef MGS_SKY130HD
-    sky130_fd_sc_hd__mux2_1 u_mux (.X(dd[i]), .A0(dn0[i]), .A1(dn1[i]), .S(dec));
+    sky130_fd_sc_hd__mux2i_1 u_mux (.Y(dd[i]), .A0(nd1[i]), .A1(nd0[i]), .S(ndec[i / 5]));
 `else
-    assign dd[i] = dec ? dn1[i] : dn0[i];
+    assign dd[i] = ndec[i / 5] ? ~nd0[i] : ~nd1[i];
 `endif
   end
 
-  always_ff @(negedge dclk or negedge arst_n)  // negedge c0..c8
+  always_ff @(posedge dclk_n or negedge arst_n)  // negedge c0..c8
     if (!arst_n) begin
       b_c   <= 8'h00;
       f_c   <= 2'b00;
       ovl_q <= 1'b0;
       vq_d  <= 1'b0;
+      dq    <= 1'b0;
     end else begin
       b_c   <= dd[7:0];
       f_c   <= dd[9:8];
       ovl_q <= dd[10];           // read at posedge c9 only
       vq_d  <= dd[11];           // read at posedge c9 only
+      dq    <= dd[12];           // the decision, for the counts a firing behind
     end
+
 
   // the counts of the firings, a firing behind (dq holds the last): the Z2 majority's first
   // firing (negedge c2 and c5), the B vote's firings c1..c7 (negedge c2..c8; c8's is added
   // at posedge c10)
-  always_ff @(negedge dclk or negedge arst_n)
+  always_ff @(posedge dclk_n or negedge arst_n)
     if (!arst_n) begin
       mcnt <= 1'b0;
       hcnt <= 4'd0;
@@ -752,8 +821,10 @@ module mgs_ctrl #(
       dout       <= 8'd0;
       dout_valid <= 1'b0;
       vgap       <= 1'b1;
+      fz         <= 2'b00;
     end else begin
-      dout       <= b;
+      dout       <= bq;
+      fz         <= fq;
       dout_valid <= ~ca & ~vgap & (kind == K_CONV);
       vgap       <= ca;
     end

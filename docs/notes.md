@@ -241,6 +241,22 @@ failed, its cause, its fix):
   about a third of a search's comparator firings, each a kickback on the top plates while the
   step is set up, and simulation time on transistors. The A frames now leave cmp_clk low (the
   RTL bench checks it).
+- ctrl_setup_slow and ctrl_cmp_loop failed (-0.548 ns at cmp_clk's port, loop -1.014 ns, ss
+  100 C 1.60 V). Causes: the port path was the enable flop through the AND and six hold
+  buffers (the buffers sat after the AND, so the enable's half cycle carried them); the loop
+  launched from that late port (2.29 ns) into flops clocked 0.3 ns earlier, through the decision
+  gate, a fanout buffer and the mux2 select (1.3 ns). Fix: cmp_clk = dclk AND the enable, the AND
+  hung on dclk's tree at the input of its first fork, so that the comparator's clock and the
+  decision flops share every buffer and the flops see their edge one fork and one leaf later;
+  the hold delay on dclk's root (clkdlybuf4s50, which slows least from fast to slow), its last
+  cell trimmed after the repair against the fast corner timed alone (flow/judge.tcl); the
+  decision flops rising-edge dfrtp on dclk's inverse (setup-and-hold window 0.2 ns against
+  0.5 ns for dfrtn: the decision is there only until cmp_clk falls, so the loop has a hold side,
+  0.16 ns now); ndec from three nand2b_4 and the kit's mux2i_1 per flop (0.65 ns); the ports b
+  and f on xor2_4s of their own; zc and zf from dout and fz, a cycle after posedge c9. Run
+  (2026-12-21 13:07, `python3 benches/ctrl_flow.py`): loop +0.016 ns, setup slow -0.035 ns
+  (b and f, half a cycle from the decision flops), hold slow +0.145, setup fast +0.732, hold
+  fast +0.009, DRC 0, 3811 uW, 25122 um^2. Open: ctrl_setup_slow (below).
 
 Layout (the comparator and the residue amplifier, layout/core.py; each line: what failed, its
 cause, its fix):
@@ -496,6 +512,28 @@ the design (not taken here): less parasitic on xp, or a larger Cin with Cf, whic
    same frames at ss_hot with trtol 1 and 7 left the top plates 1.2 mV apart after the
    zero-find (charge lost on the floating top plates under the looser truncation control), so
    trtol 7 was dropped and the slow corners are judged by the next full run.
+
+**ctrl_setup_slow (setup slack >= 0 at ss 100 C 1.60 V, max RC, 5% derates).** The ports b
+and f after the decision: dclk's edge at the flops (2.84 ns after clk, late), the flop (0.97 ns),
+the port's XOR (0.35 ns), due 1.0 ns before the next edge at the mean arrival (2.19 ns, early).
+The comparator loop needs the same edge late (decision at 2.0 ns after cmp_clk, 0.37 + 0.31 ns
+of gates, 0.31 ns setup) and cmp_clk's hold at the fast corner fixes where cmp_clk comes, so
+the two share one budget: a bit cycle of 6.25 ns less the comparator (2.0), the ports' 1.0,
+two uncertainties (0.4), the gates, setup, flop and XOR (2.31), cmp_clk's place above the mean
+arrival and the 5% derates on some 3 ns of clock path each side leave about -0.02 ns to split. Each attempt (flow runs of this day, the
+same command; loop and slow setup in ns):
+1. dclk AND the enable at dclk's root, dfrtn flops, one nand2b_4, mux2i_1 (12:08): loop +0.216,
+   setup -0.748 (b, and half-cycle paths to dout, zc), loop hold -0.151.
+2. Rising-edge flops on dclk's inverse, the AND at the first fork, zc and zf a cycle later,
+   three nand2b_4, xor2_4 (12:33): loop +0.071, setup -0.081, fast hold +0.033.
+3. As 2, the root's last delay trimmed after the repair against the fast corner alone (13:15):
+   loop +0.016, setup -0.035, fast hold +0.009.
+Tried at the clock tree only and dropped: copies of the decision flops for the ports (the mux
+then drove two flops: the loop lost what the ports gained), an inverter and nand2_4 for ndec
+(cmp_n's load grew as much), mux2i_2, and2 as nand2 and clkinv (the tree builder crashed in
+its macro and register split). The remaining ways: a comparator decision below 2.0 ns
+(comp_delay), a lighter port load than 10 fF, or giving the decision more of the bit cycle in
+the frame (the DAC's 1.0 ns before the comparator fires is the other half).
 
 ## Runs
 
