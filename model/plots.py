@@ -4,6 +4,7 @@
     python3 model/plots.py docs      -> docs/model_spectrum.png, docs/model_ntf.png,
                                         docs/model_sndr_amplitude.png
     TRIM_CSV=build/bench/trim/trim_k.csv python3 model/plots.py docs   -> also docs/trim_k.png
+    (TRIM_RUN="..." names the run that wrote the CSV in the plot's caption)
 
 The spectrum is the bench's own conversion (-1 dBFS tone, N = 4096, Hann window, dBFS); the NTF
 is |1 - k (2 z^-1 - z^-2)| for the trimmed k and for k = 1 (architecture section 2). Each plot
@@ -173,7 +174,9 @@ def write_k_plot(outdir):
     pts = [(int(r[0]), 100 * (float(r[1]) - 1)) for r in rows]
     if len(pts) != 16:
         fail(f"model plots: {path} holds {len(pts)} codes, not 16")
-    made = f"model/plots.py from {path} (benches/trim.py on transistors); k - 1 at each trim code"
+    # TRIM_RUN names the run that wrote the CSV (its caption); else the CSV's path stands
+    made = (f"model/plots.py from the k table of {os.environ.get('TRIM_RUN') or path} "
+            "(benches/trim.py on transistors); k - 1 at each trim code")
     to_png(mvg_plot([(pts, "#003366", "k - 1 (1-LSB residues)"), ([(0, 0), (15, 0)], "#999999", "target")],
                     (0, 15), (-10, 10), "trim code", "k - 1 (%)", "EF coefficient against trim code",
                     made, logx=False, xstep=1, ystep=2, marks=True),

@@ -5,7 +5,8 @@ a low-IF radio receiver, at transistor level on SKY130 at 1.8 V (1.7 to 1.9 V, -
 an 8-bit binary CDAC with bottom-plate sampling, a StrongARM comparator, a closed-loop dynamic
 residue amplifier with a 4-bit (15-unit thermometer) gain trim, and switched residue capacitors
 that feed back H_EF = 2 - z^-1 by charge sharing onto the CDAC's top plates, so that
-NTF = (1 - z^-1)^2 when the in-band EF coefficient k = G*Cef/Ctot is 1. Its target is an SNDR of
+NTF = (1 - z^-1)^2 when the in-band EF coefficient k = G*Cef/Ctot*(1 + j) is 1 (j, about 1 to
+2%, is the share switches' channel charge that the residue carries into the amplifier). Its target is an SNDR of
 at least 62 dB in a 625 kHz band (OSR 8) for 1.6 Vpp differential full scale. The conversion
 controller is synthesisable SystemVerilog.
 
@@ -42,27 +43,32 @@ integer array of Cu.
 ## Results
 
 Two runs: the schematic column is the second full sign-off run before any block was drawn
-(`make test`, 2026-12-20 21:35 to 22:19; its worst corner); the five corners are the CI run on
-a clean clone of commit "Robust amplifier reference ..." (2026-12-21 08:32 to 09:14), with the
-comparator and the residue amplifier simulated from their extracted layout. A run leaves its
-own table in `build/signoff/managedgainsar/spec/table.md`.
+(`make test`, 2026-12-20 21:35 to 22:19; its worst corner); the five corners are the clean-clone
+CI run of 2026-12-21 12:28 to 13:37 (commit "The conversion's k with the share switches' charge
+..."), with the comparator and the residue amplifier simulated from their extracted layout; the
+controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.py). A run leaves
+its own table in `build/signoff/managedgainsar/spec/table.md`. docs/datasheet.md gathers the
+figures a user needs.
 
 | row (specification) | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
+| resamp_gain_trimmed | -1.5..1.5 % | | -0.001 | -1.03 | -1.15 | +0.31 | +0.15 | met |
+| search_conversions | <= 64 | | 64 | 64 | 64 | 64 | 64 | met |
+| search_code_error | <= 1 step | | 0 | 1 | 1 | 0 | 0 | met |
 | comp_delay, 3 mV | <= 2 ns | 0.950 | | 1.106 | 1.182 | | | met |
 | resamp_noise | <= 150 uV | 114.9 | 67.9 | 61.7 | 70.6 | 66.9 | 86.9 | met |
-| power (adc) | <= 500 uW | 264.9 | 302.2 | | | | | met |
+| sndr (model, 8 samples, worst) | >= 62 dB | | 65.6 | 67.7 | 66.4 | 64.7 | 63.2 | met |
+| power (adc) | <= 500 uW | 264.9 | 303.9 | | | | | met |
 | ef_agree | -2..2 % | +1.98 | +0.11 | +0.63 | +0.41 | +0.08 | +0.12 | met |
-| gain_spread_untrimmed (code 8) | printed | +2.10 | +0.01 | -1.26 | -1.53 | +0.25 | -0.88 | printed |
-| resamp_gain_trimmed | -1.5..1.5 % | | | | | | | pending: the search is not built (best code's error -0.40..+0.25 %) |
-| search_conversions, search_code_error | <= 64, <= 1 | | | | | | | pending: the search is not built |
-| sndr, sndr_stretch, sfdr_stretch | >= 62, 68, 75 dB | | | | | | | pending: the model is not built |
+| gain_spread_untrimmed (k(8) - 1) | printed | +2.10 | +1.90 | -0.16 | -0.26 | +2.26 | +1.10 | printed |
+| sndr_stretch (worst sample) | >= 68 dB | | 65.6 | 67.7 | 66.4 | 64.7 | 63.2 | printed: missed |
+| sfdr_stretch (worst sample) | >= 75 dB | | 74.2 | 74.9 | 75.1 | 73.0 | 73.2 | printed: missed on 5 of 40 |
 
 | project row | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
 | dc_error (adc, ideal code 140.3) | <= 0.1 LSB | 0.021 (tt) | 0.20 | 0.05 | 0.10 | 0.30 | 0.25 | open |
-| top_common_mode (adc) | <= 50 mV | 35.3 (tt) | 5.6 | 8.3 | 11.3 | 3.9 | 5.7 | met |
-| resamp_inplace (adc) | <= 50 uV | | 1.7 | 24.3 | 7.5 | 14.7 | 13.3 | met |
+| top_common_mode (adc) | <= 50 mV | 35.3 (tt) | 5.7 | 8.3 | 11.4 | 3.9 | 5.7 | met |
+| resamp_inplace (adc) | <= 50 uV | | 1.7 | 24.3 | 5.0 | 14.6 | 13.2 | met |
 | resamp_gain (A0) | >= 44 dB (50 at tt) | 60.0 | 61.9 | 63.3 | 60.7 | 62.2 | 60.0 | met |
 | resamp_gain_swing (0.24 V/side) | >= 44 dB | 55.0 | 59.9 | 62.1 | 55.3 | 61.2 | 57.0 | met |
 | resamp_settling (30 ns) | <= 0.5 % | 0.38 | 0.46 | 1.07 | 1.38 | 0.11 | 0.24 | open |
@@ -70,15 +76,21 @@ own table in `build/signoff/managedgainsar/spec/table.md`.
 | resamp_overshoot | <= 5 % | | 0 | 0 | 0 | 0 | 0 | met |
 | resamp_pm, resamp_cmfb_pm | >= 60, 45 deg | | 96.5, 102.1 | 104.7, 113.2 | 98.6, 104.2 | 97.2, 105.4 | 97.7, 104.9 | met |
 | resamp_startup, resamp_lines | <= 2000 ns | | 100, 1394 | 128, 1460 | 100, 1575 | 100, 1283 | 100, 1376 | met |
-| trim_step (largest) | <= 1 % | 1.004 | 0.944 | 0.881 | 0.888 | 0.963 | 0.936 | met |
-| trim_span | >= 14 % | 13.39 | 14.03 | 13.00 | 13.11 | 14.31 | 13.98 | open |
+| trim_step (largest) | <= 1 % | 1.004 | 0.962 | 0.890 | 0.899 | 0.983 | 0.955 | met |
+| trim_monotonic (smallest step) | >= 0.5 % | | 0.946 | 0.861 | 0.874 | 0.960 | 0.945 | met |
+| trim_span | >= 14 % | 13.39 | 14.29 | 13.14 | 13.28 | 14.60 | 14.26 | open |
 | trim_swing (S against 1 LSB) | -0.3..0.3 % | -1.47 | -0.32 | +1.06 | -0.91 | -0.75 | -0.69 | open |
 | ef_paths_agree | -0.3..0.3 % | +0.02 | -0.04 | -0.21 | -0.36 | +0.04 | -0.02 | open |
 | comp_offset (3 sigma, 8 samples) | +-12 mV | | 8.0 | | | | | met |
 | resamp_offset_pair (sigma) | <= 4.5 mV | | 2.40 | | | | | met |
 | resamp_offset_in, _slot (3 sigma) | +-12, +-110 mV | | 17.4, 163 | | | | | open |
-| kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -7.65, +6.07 | | | | | met |
-| ctrl_failures | 0 | 0 | 0 | | | | | met |
+| kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -5.53, +7.18 | | | | | met |
+| model_trim, model_cal_err, model_cm_root (8 samples) | +-1.5 %, 0, <= 0.45 | | -1.05..+0.29, 0, 0.30 | | | | | met |
+| ctrl_failures, ctrl_search_conversions, ctrl_search_code_error | 0, <= 64, <= 1 | | 0, 64, 0 | | | | | met |
+| ctrl_flow: failures, DRC | 0, 0 | | 0, 0 | | | | | met |
+| ctrl_setup_slow, ctrl_hold_slow (ss 100 C 1.60 V) | >= 0 ns | | -0.035, +0.145 | | | | | open (setup) |
+| ctrl_setup_fast, ctrl_hold_fast (ff -40 C 1.95 V) | >= 0 ns | | +0.732, +0.009 | | | | | met |
+| ctrl_cmp_loop (comparator at 2 ns) | >= 0 ns | | +0.016 | | | | | met |
 
 ## Commands
 
@@ -86,8 +98,8 @@ own table in `build/signoff/managedgainsar/spec/table.md`.
 |---|---|
 | `make size` | ngspice sweeps of nfet_01v8, pfet_01v8 and their lvt devices (gm/ID, gm/gds, fT against VGS and L), an inverter FO4 table and a switch on-resistance table, written to size/*.csv |
 | `make sim CORNER=tt` (`VDD=`, `TEMP=`) | the whole converter on transistors (schematic) from power-up for 64 conversions, the controller in ngspice's d_cosim under Verilator (benches/adc.py): power, DC error, top-plate common mode, the amplifier's settling in place; CI runs the same bench for 21 conversions on the extracted core |
-| `make calib CORNER=ff TEMP=85` | the trim search on transistors (the controller in d_cosim, from power-up), then k at the searched code and its neighbours: final code, conversions, gain error, code error (benches/calib.py) |
-| `make trim` | k at all 16 trim codes and at the search's step on transistors: steps, span, swing (benches/trim.py) |
+| `make calib CORNER=ff TEMP=85` | the trim search on transistors (the controller in d_cosim, from power-up) beside the k table at all 16 codes: final code, conversions, gain error, code error, and the trim's steps, span and swing (benches/calib.py) |
+| `make trim` | the k table alone: k at all 16 trim codes and at the search's step on transistors: steps, span, swing (benches/trim.py) |
 | `make sim SEARCH=1 CORNER=ss_cold` | the search straight into a -1 dBFS tone peaking at cal_done, then a +1 dBFS burst and the recovery (benches/search_tone.py, review L-4) |
 | `make ctrl` | the controller's RTL bench under Verilator |
 | `make lint` | the controller through Verilator's lint and Yosys (read_slang, synth) |

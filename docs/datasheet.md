@@ -44,34 +44,110 @@ never enters the loop.
 
 - Start-up: hold rst_n low for 2 us after the supply is up. The amplifier's bias reference is up
   in 100..128 ns and every bias line within 2% of its operating point in 1283..1575 ns at the five
-  corners (rows resamp_startup and resamp_lines, extracted; TO_FILL_RUN).
+  corners (rows resamp_startup and resamp_lines, extracted; the clean-clone CI run of 2026-12-21 12:28..13:37 (commit "The conversion's k with the share switches' charge ...")).
 - The search (architecture section 5, as built in rtl/mgs_ctrl.sv): a zero-find of the
   comparator's baseline, then five decisions, each a majority of four votes of three conversions
   (+S and -S written into fresh slots, then compared against a CDAC-scaled level), binary search
   and a rounding decision: 64 conversions (6.4 us) from cal_start's clear-all frame to the one
   after cal_done. cal_err is raised when the best code lies outside the range.
 
-TO_FILL_TRIM
+The search on transistors (calib bench: the whole converter with the controller in d_cosim and
+the drawn comparator and amplifier, the clean-clone CI run of 2026-12-21 12:28..13:37 (commit "The conversion's k with the share switches' charge ...")):
+
+| corner | searched code | best code | code error | conversions | cal_err | gain error after trim |
+|---|---|---|---|---|---|---|
+| tt | 6 | 6 | 0 | 64 | 0 | -0.001 % |
+| ss_cold | 7 | 8 | 1 | 64 | 0 | -1.03 % |
+| ss_hot | 7 | 8 | 1 | 64 | 0 | -1.15 % |
+| ff_cold | 6 | 6 | 0 | 64 | 0 | +0.31 % |
+| ff_hot | 7 | 7 | 0 | 64 | 0 | +0.15 % |
+
+"Best" is the code whose conversion k (1-LSB residues) is nearest 1 in the k table that the
+calib bench runs beside the search. The conversion's k includes the share switches' charge j
+(1.1 % at ss, 1.9 % at tt, 2.0 % at ff): the residue the amplifier reads is (1 + j) times the one
+the comparator decided on (docs/notes.md). Trim steps 0.86..0.98 % over the corners, the span
+13.1..14.6 % (ss corners below the 14 % row: signoff/pending).
 
 ## Gains and offsets before and after trim
 
-TO_FILL_GAINS
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| EF gain error before trim, k(8) - 1 | +1.90 % | -0.16 % | -0.26 % | +2.26 % | +1.10 % | CI (calib) |
+| EF gain error after trim | -0.001 % | -1.03 % | -1.15 % | +0.31 % | +0.15 % | CI (calib) |
+| k at trim code 0 and 15 (nominal) | 0.943, 1.086 | | | | | CI (calib, k table) |
+| amplifier gain G in place, code 8 | 9.32 | | | | | CI (calib, k table) |
+
+With mismatch (8 samples at tt, kspread on the extraction, CI): k(0) - 1 from -6.70 to -5.53 %,
+k(15) - 1 from +7.18 to +8.76 %, so k = 1 is inside the trim range on every sample; the model's
+search on 40 draws (8 a corner) leaves -1.05..+0.75 % (model bench, CI).
+
+Offsets (8 mismatch samples at tt, CI): the comparator's input offset -6.6..+8.0 mV (3 sigma
+8.0 mV, within the search's +-12 mV); the amplifier's offset referred to the top plates
+-17.4..+13.9 mV (3 sigma 17.4 mV against a 12 mV budget: open) and at its slot 3 sigma 163 mV
+(open). The EF loop's error feedback cancels a static offset of the slot only to first order;
+the converter's mean code error at a DC input is 0.05..0.30 LSB over the corners (adc, CI; the
+0.1 LSB row is open, signoff/pending). The input's no-overload range: a conversion that ends at
+code 0 or 255 writes zero into its slot (overload clear), so an input beyond full scale clips
+without entering the loop; the +1 dBFS burst of review L-4 is `make sim SEARCH=1`.
 
 ## SNDR and SFDR by corner
 
-TO_FILL_SNDR
+From the model (model bench: its own short simulations of the blocks at each corner and mismatch
+sample, the extracted comparator and amplifier; -1 dBFS tone at 148.9 kHz, 625 kHz band, after
+the model's trim search; 8 samples a corner, CI):
+
+| corner | SNDR min..max | SFDR min..max |
+|---|---|---|
+| tt | 65.6..67.2 dB | 74.2..80.2 dB |
+| ss_cold | 67.7..69.4 dB | 74.9..81.6 dB |
+| ss_hot | 66.4..67.9 dB | 75.1..80.7 dB |
+| ff_cold | 64.7..66.5 dB | 73.0..79.9 dB |
+| ff_hot | 63.2..64.8 dB | 73.2..78.7 dB |
+
+The sndr row (>= 62 dB at the worst corner with mismatch) is met with 1.2 dB to spare at ff_hot;
+the stretch rows are printed: SNDR >= 68 dB is reached only on ss_cold draws (7 of 40), SFDR >=
+75 dB on 35 of 40.
 
 ## Error budget
 
-TO_FILL_BUDGET
+In-band noise referred to the input, uV rms (model bench, ranges over the 8 samples, CI):
+
+| term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sampling kT/C | 52.6 | 39.9 | 49.6 | 54.5 | 67.7 |
+| amplifier (its .noise) | 62.8..65.4 | 53.2..64.3 | 63.4..69.8 | 63.9..65.7 | 83.3..85.5 |
+| amplifier input reset, 2 kT (Cin + Cx + Cf)/Cin^2 [B-5] | 204..206 | 149..150 | 185..186 | 223..226 | 276..279 |
+| slot kT/C | 20.9 | 16.0 | 19.9 | 21.4 | 26.5 |
+| comparator | 18.2 | 17.7 | 17.9 | 18.7 | 18.8 |
+| quantisation (shaped, after trim) | 38.6..45.0 | 38.8..47.3 | 39.3..47.4 | 40.6..46.3 | 39.6..46.2 |
+| total | 226..228 | 171..174 | 208..211 | 244..246 | 301..303 |
+
+The amplifier's input reset dominates at every corner; the drawn amplifier's input node carries
+167 fF beside Cin and Cf (docs/notes.md, sndr_stretch). The model's k sits 2.6..4.5 % below the
+transistors' (its G is the AC gain in place, without the write switch's charge that the
+transient's G carries), so its searched code lies 2..4 codes above the transistors'; its trimmed
+k, and so its SNDR, is its own search's.
 
 ## Power by block
 
-TO_FILL_POWER
+| block | power | run |
+|---|---|---|
+| the converter (analog blocks, CDAC drivers, reference charge) at tt, 1.8 V, 27 C | 303.9 uW (243.6..358.4 over the corners) | CI (adc) |
+| of which the residue amplifier | 239.0 uW (row 220 uW: open) | CI (resamp) |
+| the controller at 160 MHz, tt, the flow's default activity | 3.81 mW | benches/ctrl_flow.py, 2026-12-21 13:19 |
+
+The specification's power row (500 uW, analog, on transistors) is met; the controller's power is
+reported from the flow as the specification asks. At 160 MHz it is over ten times the analog power; the flow's default switching activity overstates a controller whose SAR register
+toggles a few times a frame.
 
 ## Area
 
-TO_FILL_AREA
+| block | area | source |
+|---|---|---|
+| mgs_comp (drawn) | 171 um^2 (10.7 x 16.0 um) | layout/core.py, signoff/mgs_comp.toml |
+| mgs_resamp (drawn) | 15 926 um^2 (143.2 x 111.2 um) | layout/core.py, signoff/mgs_resamp.toml |
+| mgs_ctrl (placed and routed, sky130hd) | 25 122 um^2 die, 12 110 um^2 of cells | benches/ctrl_flow.py, 2026-12-21 13:19 |
+| mgs_cdac, mgs_efcaps, mgs_bootsw | not drawn | their MIM arrays hold 592 units (CDAC and Cs) and 1242 units (the slots) of 1 x 1 um |
 
 ## Curves
 
@@ -81,8 +157,15 @@ TO_FILL_AREA
 
 ![comparator layout](layout_mgs_comp.png) ![amplifier layout](layout_mgs_resamp.png)
 
-TO_FILL_CURVES
+Spectrum, NTF and SNDR against amplitude: `make model` at tt (model/plots.py, 2026-12-21);
+k against trim code: the k table of the CI run (calib at tt), drawn by model/plots.py
+(TRIM_CSV); layouts: layout/plot.py.
 
 ## Limits not met
 
-signoff/pending lists every row not met, with its best figure and the attempts made; TO_FILL_OPEN
+signoff/pending lists every row not met, with its best figure and the attempts made; at the
+time of this datasheet: the trim span at the slow corners (13.1 %, 13.3 % against 14 %), the
+gain change at the search's step (trim_swing), the amplifier's settling into the slot at the
+slow corners, its power (239 uW against 220 uW) and its offsets, the DC error, the two EF paths'
+agreement at ss_hot, and the controller's setup slack at the slow library corner (-0.035 ns).
+The second channel (I/Q) is later work.

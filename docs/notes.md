@@ -489,6 +489,15 @@ extraction's wiring to vss, cs, vcm, vr and xn), which does not scale with the c
 so the term is worst where the MIM is low (ff: Cin 225 fF against 377 fF at ss). Ways out for
 the design (not taken here): less parasitic on xp, or a larger Cin with Cf, which raises Ctot.
 
+**The model's k against the transistors' (not a row; ef_agree, met, judges efcoef's equation).**
+The model bench's k at code 8 is 0.990..0.995 at tt, 0.964..0.977 at ff, against 1.019 and
+1.011..1.022 on transistors (CI run of 2026-12-21 12:28..13:40): its G is the amplifier's AC
+gain in place at 1 MHz (9.10..9.13 at tt), while efcoef's transient G (9.37) carries the write
+switch's channel charge as the slot opens, as k carries the share switches' (j). So the model's
+search ends 2..4 codes above the transistors'; its trimmed k, its quantisation term and its
+SNDR are those of its own search, which lands within 1.5% of 1 on every draw (model_trim).
+Not mended here: the model would read G from a transient write, as efcoef does.
+
 **resamp_gain_trimmed, search_code_error (the search on transistors, every corner).**
 1. The controller's search (S = 20 LSB, ZF_SHIFT = 1, A frames silent) on the whole converter,
    extracted core, the five corners side by side (`signoff sim ... calib -j 5`, 2026-12-21
@@ -570,6 +579,15 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
 
+- The fifth clean-clone CI run (commit "The conversion's k with the share switches' charge ...",
+  2026-12-21 12:28 to 13:40, 72 minutes, with a helper's flow runs and scratch simulations on
+  the same 8 cores): mgs_comp and mgs_resamp SIGNOFF PASS; the converter SIGNOFF FAIL on three
+  stale pending rows only (resamp_gain_trimmed, search_code_error and sndr, now met), every
+  other failure on the pending list; faults 4 of 4 caught.
+  The search at every corner: codes 6, 7, 7, 6, 7 (tt, ss_cold, ss_hot, ff_cold, ff_hot), code
+  errors 0, 1, 1, 0, 0, gain errors after trim -0.001, -1.03, -1.15, +0.31, +0.15%, 64
+  conversions, no cal_err. README.md's table and docs/datasheet.md come from it.
+
 ## Wall times [B-4]
 
 - `make sim CORNER=tt` (benches/adc.py, 65 frames): 2524 s inside the first full run (eight
@@ -630,3 +648,14 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   (16 codes, 55), the model (40 runs, ~25) and the flow (~20): about 390 core minutes, over what
   8 cores give in 45 minutes. Open: a cheaper whole-converter frame (fewer devices toggling in the
   CDAC's logic, the comparator's regeneration steps), or the search's votes with fewer frames.
+- The fifth clean-clone CI run (2026-12-21 12:28 to 13:40) took 72 minutes with other load on
+  the machine (a helper's OpenROAD runs, up to 3 threads, and scratch simulations). Its jobs'
+  wall times add up to 513 minutes: calib (the search, five corners) 165, adc 85, the k table
+  (then its own bench, trim) 81, model 62 (40 runs), resamp_startup 36, resamp 24, kspread 21,
+  resamp_offset 13, efcoef 13, the flow 7, the rest 6. At about 1.3 job-minutes a core-minute
+  under that load, some 400 core minutes: more than 8 cores give in 45 minutes. The search is
+  the new cost (64 frames of the whole converter at each corner, about 26 s a frame there);
+  the k table now runs beside it inside calib (no window of its own), which takes the k
+  measurements off the run's tail. Open [B-4]: the run does not fit 45 minutes on 8 cores;
+  the levers left are a cheaper whole-converter frame (the controller's edges restart the step
+  control at almost every half cycle, above) and fewer k frames a code.
