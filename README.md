@@ -46,7 +46,8 @@ Two runs: the schematic column is the second full sign-off run before any block 
 (`make test`, 2026-12-20 21:35 to 22:19; its worst corner); the five corners are the clean-clone
 CI run of 2026-12-21 12:28 to 13:37 (commit "The conversion's k with the share switches' charge
 ..."), with the comparator and the residue amplifier simulated from their extracted layout; the
-controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.py). A run leaves
+controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.py). The final
+clean-clone run (2026-12-21 13:37 to 14:54, exit 0, SIGNOFF OPEN) gave the same figures. A run leaves
 its own table in `build/signoff/managedgainsar/spec/table.md`. docs/datasheet.md gathers the
 figures a user needs.
 

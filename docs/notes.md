@@ -579,6 +579,13 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
 
+- The sixth clean-clone CI run (commit "Pending from the clean-clone run of the search ...",
+  2026-12-21 13:37 to 14:54, `make test` 4623 s): exit 0; mgs_comp and mgs_resamp SIGNOFF PASS;
+  the converter SIGNOFF OPEN (40 of 49 rows met, every failure on signoff/pending), faults 4
+  of 4 caught. The search and the k table the same as the fifth run to the printed digit (codes
+  6, 7, 7, 6, 7; gain errors +0.001, -1.03, -1.15, +0.32, +0.15%); the controller's flow with
+  the restructured decision capture: setup slow -0.035 ns, hold slow +0.145, setup fast +0.732,
+  hold fast +0.009, the comparator loop +0.016 (met), DRC 0.
 - The fifth clean-clone CI run (commit "The conversion's k with the share switches' charge ...",
   2026-12-21 12:28 to 13:40, 72 minutes, with a helper's flow runs and scratch simulations on
   the same 8 cores): mgs_comp and mgs_resamp SIGNOFF PASS; the converter SIGNOFF FAIL on three
@@ -659,3 +666,9 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   measurements off the run's tail. Open [B-4]: the run does not fit 45 minutes on 8 cores;
   the levers left are a cheaper whole-converter frame (the controller's edges restart the step
   control at almost every half cycle, above) and fewer k frames a code.
+- The sixth clean-clone CI run (2026-12-21 13:37 to 14:54) took 77 minutes (`make test` 4623 s)
+  with up to four more simulations beside it on the 8 cores (`make model`, `make long` with
+  two draws a corner, and from 14:22 the two runs of review L-4). Its jobs' wall times add up to
+  557 minutes: calib 192 (the search with the k table beside it, two processes a job), adc 109,
+  model 92, resamp_startup 46, resamp 37, kspread 25, resamp_offset 23, efcoef 13, the flow 13,
+  the rest 8. The 45-minute bar is not met (open, review B-4 and F-2).
