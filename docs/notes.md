@@ -582,8 +582,8 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
 - The sixth clean-clone CI run (commit "Pending from the clean-clone run of the search ...",
   2026-12-21 13:37 to 14:54, `make test` 4623 s): exit 0; mgs_comp and mgs_resamp SIGNOFF PASS;
   the converter SIGNOFF OPEN (40 of 49 rows met, every failure on signoff/pending), faults 4
-  of 4 caught. The search and the k table the same as the fifth run to the printed digit (codes
-  6, 7, 7, 6, 7; gain errors +0.001, -1.03, -1.15, +0.32, +0.15%); the controller's flow with
+  of 4 caught. The search as in the fifth run (codes 6, 7, 7, 6, 7 and code errors 0, 1, 1, 0, 0;
+  gain errors +0.001, -1.03, -1.15, +0.32, +0.15%, within 0.01% of the fifth run's); the controller's flow with
   the restructured decision capture: setup slow -0.035 ns, hold slow +0.145, setup fast +0.732,
   hold fast +0.009, the comparator loop +0.016 (met), DRC 0.
 - The fifth clean-clone CI run (commit "The conversion's k with the share switches' charge ...",
