@@ -50,6 +50,11 @@ never enters the loop.
   (+S and -S written into fresh slots, then compared against a CDAC-scaled level), binary search
   and a rounding decision: 64 conversions (6.4 us) from cal_start's clear-all frame to the one
   after cal_done. cal_err is raised when the best code lies outside the range.
+- From the search straight into conversions (review L-4, `make sim SEARCH=1` on the drawn core,
+  2026-12-21 14:22..15:16): at ss_cold and ff_hot the 30 conversions after cal_done track a
+  -1 dBFS tone within 1.8 LSB, and a +1 dBFS burst of three conversions leaves no error behind
+  (recovered at once; two conversions allowed). dout_valid is low for the clear-all frame after
+  cal_done and the conversion after it.
 
 The search on transistors (calib bench: the whole converter with the controller in d_cosim and
 the drawn comparator and amplifier, the clean-clone CI run of 2026-12-21 12:28..13:37 (commit "The conversion's k with the share switches' charge ...")):

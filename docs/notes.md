@@ -579,6 +579,13 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
 
+- Review L-4 on transistors (`make sim SEARCH=1`'s bench, benches/search_tone.py, on signoff's
+  header and netlist of the sixth run's calib at each corner, so with the drawn comparator and
+  amplifier; 2026-12-21 14:22 to 15:16, two runs side by side, 96 frames each in 3234 s at
+  ss_cold and 3084 s at ff_hot): the search ends on code 7 at both corners (as calib), no
+  cal_err, then 30 valid conversions of the -1 dBFS tone peaking at cal_done: every one within
+  1.80 LSB (ss_cold) and 1.82 LSB (ff_hot) of the input, against 3 LSB; the +1 dBFS burst of
+  three conversions recovered in 0 conversions (allowed 2); failures 0 at both corners.
 - The sixth clean-clone CI run (commit "Pending from the clean-clone run of the search ...",
   2026-12-21 13:37 to 14:54, `make test` 4623 s): exit 0; mgs_comp and mgs_resamp SIGNOFF PASS;
   the converter SIGNOFF OPEN (40 of 49 rows met, every failure on signoff/pending), faults 4

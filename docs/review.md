@@ -15,7 +15,7 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 | O-1 common-mode runaway through the crossed slot | Gcm <= 0.1 G, output CM at vcm +- 50 mV, top-plate CM stable | `resamp` rows resamp_cm_gain, resamp_output_cm (all corners); `adc` row top_common_mode (input CM 20 mV off, every corner); `model` row model_cm_root (largest root of the common-mode recursion, every corner with mismatch) | held on the drawn amplifier: Gcm/G 0.036..0.062, output CM within 37 mV, top-plate CM within 11.4 mV at every corner; model_cm_root 0.20..0.34 against 0.45 over 40 draws (CI run of 2026-12-21 12:28..13:37) |
 | L-1 / B-2 vote dead zone | zero-find with f1/f2, paired +S/-S votes | the controller's search (rtl/mgs_ctrl.sv): zero-find Z1, Z2 with f1 and f2, {b, f1, f2} one 10-bit count, paired +S/-S votes with fresh slot charges, majority of four; `ctrl` bench against a behavioural loop (rows ctrl_search_conversions, ctrl_search_code_error); `calib` on transistors at every corner (rows search_conversions, search_code_error, resamp_gain_trimmed) | held: 64 conversions, code error 0 at tt, ff_cold, ff_hot and 1 at ss_cold, ss_hot, gain error after trim -1.15..+0.31% (CI run of 2026-12-21 12:28..13:37); the first transistor runs ended 2..3 steps low because the k benches missed the share switches' charge (docs/notes.md) |
 | L-2 slot used up by the first vote | fresh charges every vote, idle slot cleared | `ctrl` bench: no slot shared twice between writes or clears, in conversion and in the search's A and B frames (each vote writes two fresh slots and B clears all three); `calib` on transistors | held: ctrl failures 0; the search on transistors at every corner (above) |
-| L-4 leftover calibration charge and overloads | slots cleared at reset/cal_start/cal_done, overload writes zero, dout_valid gap | `ctrl` bench (overload clear, clear-all frames at reset, cal_start and cal_done, dout_valid low for two conversions after them); `make sim SEARCH=1` (benches/search_tone.py) at ss_cold and ff_hot: the search straight into a -1 dBFS tone peaking at cal_done, then a +1 dBFS burst, recovery within two conversions | held in the RTL bench; the transistor runs: see docs/notes.md, runs (review_L-4 on signoff/pending until both corners are recorded) |
+| L-4 leftover calibration charge and overloads | slots cleared at reset/cal_start/cal_done, overload writes zero, dout_valid gap | `ctrl` bench (overload clear, clear-all frames at reset, cal_start and cal_done, dout_valid low for two conversions after them); `make sim SEARCH=1` (benches/search_tone.py) at ss_cold and ff_hot: the search straight into a -1 dBFS tone peaking at cal_done, then a +1 dBFS burst, recovery within two conversions | held: RTL bench; on transistors at ss_cold and ff_hot the search ends on code 7, the 30 conversions after it track the tone within 1.80 and 1.82 LSB (3 LSB allowed), the burst recovers in 0 conversions, failures 0 (runs of 2026-12-21 14:22..15:16, docs/notes.md) |
 | L-5 trim steps and end of range | 15 thermometer units of 1 Cu, cal_err at an end | `calib` rows trim_step, trim_monotonic, trim_span at every corner; cal_err in the search (RTL bench, transistors, the model's 40 draws); `make long` for 200 draws a corner | steps 0.86..0.98% (met), span 13.1..14.6% (open at ss, pending); cal_err 0 on transistors at every corner and on the model's 40 draws (CI run of 2026-12-21 12:28..13:37); `make long` built, its 200-draw records not run yet (long_runs) |
 | B-1 amplifier gain, headroom, power | telescopic cascode, dynamic bias, SC CMFB | `resamp` rows (gain at tt and all corners, gain at 0.24 V/side, settling, power at tt), `adc.power_uw` | held on the schematic: A0 60.0..63.3 dB, 55.0..62.1 dB at 0.24 V a side, settling 0.002..0.38% at 30 ns, 210 uW at tt; converter 264.9 uW at tt (second full run) |
 | B-3 trim step and Gt move with capacitor corners | every capacitor in k an integer array of Cu | `capratio` rows cap_units and cap_ratio at the nominal (tt), high (ss) and low (ff) capacitor corners; `calib` step and span at every corner | held: 31 arrays, all unit arrays, ratio error under 0.0005% while Cu moves from 1.98 fF (ff) to 3.46 fF (ss); the steps' spread over corners comes from elsewhere (trim_step, open) |
