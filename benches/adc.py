@@ -13,9 +13,10 @@ also why the first conversions are judged (review F-8).
 
 Input: a DC differential input that lies between two codes (ideal code 140.3: a plain SAR reads
 140 every time, 0.3 LSB low; with the EF loop working the mean code follows the input), with the
-input common mode 20 mV above vcm [O-1]. The trim code is the reset code 8 (the search is not
-built yet); the EF loop's DC error is (1 - k) times the mean quantisation error, so the figure
-holds for any k in the trim range.
+input common mode 20 mV above vcm [O-1]. The trim code is the reset code 8 (the bench forces it;
+the calib bench runs the search); the EF loop's DC error is (1 - k) times the mean quantisation
+error, so the figure holds for any k in the trim range (an ideal loop from zero state gives a
+mean code within 0.05 LSB of 140.3 over conversions 2..21 for k from 0.998 to 1.023).
 
 Judged conversions: every conversion with dout_valid, 2..N (conversion 1 follows the clear-all
 frame and is not valid), at most the first 60, so that the window is a whole number of periods

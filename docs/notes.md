@@ -470,6 +470,14 @@ of the unit current, smaller series switches (ampb drives ~0.25 pF, ~8 uW). Open
    at the input): 0.3 LSB at ff_cold (`signoff sim ... adc --corner ff_cold`, 08:04..08:20).
    The amplifier's offset is too small to be the cause; the comparator's drawn kickback onto
    the floating top plates is the next suspect. Open.
+   Reading, not a fix (2026-12-21): an ideal EF loop with the bench's input and window (140.3,
+   conversions 2..21 from zero state) gives 0.00..0.05 LSB for k from 0.998 to 1.023, so the
+   window is not the cause; the EF path's own fixed offsets, fed back every conversion, add up
+   to about 0.12 LSB at tt: the step of the top plates between c9 and c10 (-0.11 mV with the
+   shares, the amplifier's turn-on and input-reset release) and the slot's systematic offset
+   (-1.62 mV at the slot, about -0.18 mV at the top plates). The rest (0.08 LSB at tt, more
+   at ff) is not placed yet; a fix would cancel the EF path's offset (for instance through the
+   fine units that the zero-find already drives).
 
 **ef_paths_agree (+-0.3%).** -0.32% at ss_hot (CI run, Cef 66), -0.369% with Cef 69
 (`signoff sim ... efcoef --corner ss_hot`, 2026-12-21 07:00); the schematic's was within 0.02%.
