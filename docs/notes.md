@@ -587,6 +587,13 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   09:14, 2508 s): SIGNOFF FAIL on one stale pending row only (trim_step, now met at every
   corner: 0.85..0.96%); every other failure on the pending list. README.md's table comes from it.
 
+- kspread at the four corners that CI does not run (`signoff sim signoff/managedgainsar.toml
+  kspread --corner ss_cold,ss_hot,ff_cold,ff_hot -j 8`, 8 samples each, 2026-12-21 15:18..15:30):
+  k(0) - 1 from -9.55 to -5.32% (kspread_low met on all 32), k(15) - 1 from -0.11 to +9.28%:
+  ss_cold sample 8 misses kspread_high (-0.11%, span 6.3% against 13.1% at ss_cold nominal),
+  every other sample at least +3.11%. The trim range collapses on that one die at ss_cold, as
+  the first drawing's k collapsed on a tt sample before the reference was made robust (failures
+  above); open (kspread_corners on signoff/pending).
 - Review L-4 on transistors (`make sim SEARCH=1`'s bench, benches/search_tone.py, on signoff's
   header and netlist of the sixth run's calib at each corner, so with the drawn comparator and
   amplifier; 2026-12-21 14:22 to 15:16, two runs side by side, 96 frames each in 3234 s at
