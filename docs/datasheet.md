@@ -83,7 +83,10 @@ the comparator decided on (docs/notes.md). Trim steps 0.86..0.98 % over the corn
 | amplifier gain G in place, code 8 | 9.32 | | | | | CI (calib, k table) |
 
 With mismatch (8 samples at tt, kspread on the extraction, CI): k(0) - 1 from -6.70 to -5.53 %,
-k(15) - 1 from +7.18 to +8.76 %, so k = 1 is inside the trim range on every sample; the model's
+k(15) - 1 from +7.18 to +8.76 %, so k = 1 is inside the trim range on every sample there; at
+the other four corners (8 samples each, outside CI, 2026-12-21 15:18..15:30) one die of 32,
+ss_cold sample 8, has k(15) - 1 = -0.11 % (its trim range collapsed to 6.3 %), so k = 1 is out of
+its reach (open: kspread_corners on signoff/pending); the model's
 search on 40 draws (8 a corner) leaves -1.05..+0.75 % (model bench, CI).
 
 Offsets (8 mismatch samples at tt, CI): the comparator's input offset -6.6..+8.0 mV (3 sigma
