@@ -593,7 +593,14 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   ss_cold sample 8 misses kspread_high (-0.11%, span 6.3% against 13.1% at ss_cold nominal),
   every other sample at least +3.11%. The trim range collapses on that one die at ss_cold, as
   the first drawing's k collapsed on a tt sample before the reference was made robust (failures
-  above); open (kspread_corners on signoff/pending).
+  above); open (kspread_corners on signoff/pending). The k table on that die (benches/trim.py on
+  the sample's own header and netlist, 2026-12-21 15:31..15:45, 843 s): the amplifier's gain in
+  place reads 1.5..2.1 at every code where the nominal die reads 9.1..9.9, k only 0.936..0.979
+  and not monotonic (steps -0.83..+1.08%), and k(15) 0.979 against kspread's 0.999 on the same
+  draw: the amplifier is not at its operating point on this die at ss_cold (a bias or
+  common-mode loop that has not started or sits at a second state), the first suspect being the
+  self-biased reference at -40 C with this draw. Next: the start-up deck and the operating point
+  of that die.
 - Review L-4 on transistors (`make sim SEARCH=1`'s bench, benches/search_tone.py, on signoff's
   header and netlist of the sixth run's calib at each corner, so with the drawn comparator and
   amplifier; 2026-12-21 14:22 to 15:16, two runs side by side, 96 frames each in 3234 s at
