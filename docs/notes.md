@@ -700,4 +700,7 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   two draws a corner, and from 14:22 the two runs of review L-4). Its jobs' wall times add up to
   557 minutes: calib 192 (the search with the k table beside it, two processes a job), adc 109,
   model 92, resamp_startup 46, resamp 37, kspread 25, resamp_offset 23, efcoef 13, the flow 13,
-  the rest 8. The 45-minute bar is not met (open, review B-4 and F-2).
+  the rest 8. The 45-minute bar is not met (open, review B-4 and F-2). Job-minutes are the sum
+  of each job's wall time, read from its log files; under load they are an upper bound of its
+  core minutes (calib's jobs run two processes each for the first third of their time). No CPU
+  time was read from the runs: the core minutes stated are estimates from the job-minutes.
