@@ -17,8 +17,10 @@ The conversion's k carries the share switches' charge j (benches/lib/kmeas.py): 
 amplifier reads is (1 + j) times the comparator's. j is read on transistors in the same transient
 (add_jump) and enters both sides, ef_tran and ef_cal as k (1 + j) and the equation as
 k = G*Cef/Ctot (1 + j); agree_pct therefore judges G, Cef and Ctot, and jump_pct prints j.
+The model bench's own k at code 8 (model/bench.py k_table, the k its loop and search use) is
+printed beside them: model_k, and model_agree_pct = 100*(model_k/ef_tran - 1).
 Prints: ef_tran, ef_cal, ef_model, agree_pct = 100*(ef_model/ef_tran - 1), cal_agree_pct =
-100*(ef_cal/ef_tran - 1), g_amp, g_insitu, ctot_cu (netlist units on a top plate), cpar_top_ff
+100*(ef_cal/ef_tran - 1), model_k, model_agree_pct, g_amp, g_insitu, ctot_cu (netlist units on a top plate), cpar_top_ff
 (top-plate capacitance beyond the units), cq_ff (a Cef unit's node beyond its units), r_top_ohm,
 jump_pct.
 """
@@ -30,6 +32,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 from mgs import Setup, Frames, fail, values  # noqa: E402
 from kmeas import add_group, add_jump, deck, frame_rows, injected, jump_of, k_of  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import bench as model_bench  # noqa: E402  (model/bench.py)
 
 CODE = 8
 
@@ -180,10 +184,13 @@ echo UROW $&cu
 """, "unit"), "UROW")[0][0]
     cpar_top = ctop_f - ctot_u * cu
     ef_model = g_amp * cq_f / ctop_f * (1 + j)
+    # the model bench's own k at code 8, from its own block simulations (model/bench.py k_table)
+    model_k = model_bench.k_table(s)["k_codes"][CODE]
     fig = {
         "ef_tran": ef_tran, "ef_cal": ef_cal, "ef_model": ef_model,
         "agree_pct": 100 * (ef_model / ef_tran - 1),
         "cal_agree_pct": 100 * (ef_cal / ef_tran - 1),
+        "model_k": model_k, "model_agree_pct": 100 * (model_k / ef_tran - 1),
         "g_amp": g_amp, "g_insitu": g_insitu, "ctot_cu": ctot_u,
         "cpar_top_ff": cpar_top * 1e15, "cq_ff": (cq_f - cef_u * cu) * 1e15, "r_top_ohm": r_top,
         "jump_pct": 100 * j,

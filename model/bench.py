@@ -408,12 +408,15 @@ def one(out, key, n):
     return r[0]
 
 
-def main():
-    t_all = time.time()
-    s = Setup("model")
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    times = {}
+def k_table(s, times=None):
+    """The model's EF coefficient per trim code and the block figures it is made of, from the
+    cdac, resamp, share and jump simulations above at this corner and sample:
 
+        k(code) = G(code) * Cq / Ctot * (1 + j)
+
+    The model bench uses it for its loop and its search; the efcoef bench judges its k at code 8
+    against the transistors' (the ef_agree row). `times` (a dict) collects each run's seconds."""
+    times = {} if times is None else times
     t = time.time()
     wp, wn = cdac_weights(s.run(cdac_deck(s), "cdac"))
     times["cdac"] = time.time() - t
@@ -446,6 +449,22 @@ def main():
         fail(f"model: the share switches' charge reads j = {jump:.4g}")
     times["jump"] = time.time() - t
 
+    k_codes = [g[c] * cq / ctot * (1 + jump) for c in range(16)]
+    return {"k_codes": k_codes, "g": g, "wp": wp, "wn": wn, "gcm": gcm, "cxp": cxp,
+            "cin_top": cin_top, "onoise": onoise, "ctot": ctot, "cq": cq, "ccmp": ccmp,
+            "jump": jump}
+
+
+def main():
+    t_all = time.time()
+    s = Setup("model")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    times = {}
+    kt = k_table(s, times)
+    k_codes, g, wp, wn = kt["k_codes"], kt["g"], kt["wp"], kt["wn"]
+    gcm, cxp, cin_top, onoise = kt["gcm"], kt["cxp"], kt["cin_top"], kt["onoise"]
+    ctot, cq, ccmp, jump = kt["ctot"], kt["cq"], kt["ccmp"], kt["jump"]
+
     t = time.time()
     deck, samp, amp, fin = bootsw_deck(s)
     a2, a3, g_sw = bootsw_fit(s.run(deck, "bootsw"), samp, amp, fin)
@@ -475,7 +494,6 @@ def main():
     # the top plate's node while it is sampled: everything but the three shared Cef nodes
     c_samp = ctot - 3 * cq
 
-    k_codes = [g[c] * cq / ctot * (1 + jump) for c in range(16)]
     g8 = g[CODE_MID]
     p = M.Params(k_codes, wp, wn, c_dac, ctot, c_in, c_x, c_f, cq, onoise / g8, CMP_SIGMA, vos,
                  gcm / g8, s.temp, a2=a2, a3=a3, c_samp=c_samp)
