@@ -11,12 +11,23 @@ extractions apply; from make, a header for CORNER/VDD/TEMP and the leaf files):
           capacitance comes from the change against all-zero, P side and N side [L-3].
   resamp  mgs_resamp writing slot 0 of mgs_efcaps (the resamp_noise deck's circuit: amplifying
           state, noiseless 1e8 DC paths on the floating nodes, AC at 1 MHz, no KLU): the
-          closed-loop gain G at each of the 16 trim codes, the common-mode gain Gcm [O-1], the
-          capacitance of the amplifier's input node xp with its outputs held (Cin + Cx + Cf, for
-          the reset noise [B-5]) and the top plate's coupling to it (the current into xp held,
+          closed-loop gain in place G_ac at each of the 16 trim codes, the common-mode gain Gcm
+          [O-1], the capacitance of the amplifier's input node xp with its outputs held (Cin +
+          Cx + Cf, for the reset noise [B-5]) and the top plate's coupling to it (the current into xp held,
           per volt on the plate: Cin with its wiring to the plate), and the .noise at code 8
-          integrated from 100 kHz to 100 GHz and divided by G (the resamp_noise figure). A DC feedback path (1e9 from each
-          output to its input node) keeps a mismatched amplifier out of the rails at DC.
+          integrated from 100 kHz to 100 GHz and divided by G_ac (the resamp_noise figure). A DC
+          feedback path (1e9 from each output to its input node) keeps a mismatched amplifier
+          out of the rails at DC.
+  rtop    mgs_core with the top reset closed: the top-reset switch's on-resistance (AC).
+  write   mgs_resamp writing a slot of mgs_efcaps through the converter's frame (transient),
+          its inputs held at a residue of +-1 LSB at the top plates (LSB Cdac/Ctot) and stepped
+          to vcm through the top reset's on-resistance at c10 rise, as the top reset does: after
+          a warm-up pair of writes, a +r and a -r write at codes 0, 8 and 15. G_w is the slot's
+          voltage per residue 2 ns after chg opens, the charge the slot shares (the k benches
+          read the slot at the same instant). It differs from G_ac by the settling left at chg
+          opening and by the write switch's channel charge, which follows the slot's voltage as
+          the switch opens (+1..+5% over the corners). rho = G_w/G_ac at the three codes,
+          linear between them, scales G_ac at every code: G(code) = G_ac(code) rho(code).
   share   mgs_core held in the share state (rst_top open, smp low, drivers at mid code, slot 0's
           2Cef straight, slot 1's Cef crossed, the amplifier in reset, the comparator's clock
           low), its top plates driven differentially by sources at vcm (so the operating point is
@@ -36,15 +47,17 @@ The comparator's noise is not simulated (a transient noise run does not fit the 
 worst of the corners' .noise estimates in docs/notes.md (comparator first cut: 158..283 uV),
 283 uV at the top plates, at every corner. Its share of the budget is shaped and small.
 
-Then k(code) = G(code) * Cq / Ctot * (1 + j), mgs_model.search (the vote logic) for the trimmed code,
+Then k(code) = G(code) * Cq / Ctot * (1 + j) (k_table; efcoef judges its k at code 8 against the
+transistors' in the ef_agree row), mgs_model.search (the vote logic) for the trimmed code,
 and mgs_model.convert with a -1 dBFS coherent tone (N = 4096, bin 61: 148.9 kHz, so that
 HD2 and HD3 fall in the band), seeded from $SIGNOFF_SEED.
 
 Prints (name = number): sndr_db, sfdr_db, the budget in uV (bud_*), k_trim, trim_code,
 trim_err_pct (100 (k_trim - 1)), cal_err, best_code (the smallest |k - 1| of the model's k per
 code), code_error (|trim_code - best_code|), cm_root, k_model (k at code 8), g8 (G at code 8),
-gcm_ratio, vn_amp_uv, ctot_ff, cq_ff, cdac_ff, ccmp_ff, cxp_ff, a2, a3, cmp_offset_mv, jump_pct,
-dnl_max_lsb (the DAC's worst step from the simulated weights).
+g8_ac (G_ac at code 8), write_pct (100 (rho(8) - 1)), gcm_ratio, vn_amp_uv, ctot_ff, cq_ff,
+cdac_ff, ccmp_ff, cxp_ff, a2, a3, cmp_offset_mv, jump_pct, dnl_max_lsb (the DAC's worst step
+from the simulated weights).
 Any failed simulation or unread figure exits non-zero with a message; no figure is printed then.
 """
 import math
@@ -358,6 +371,115 @@ def comp_offset_deck(s):
         f".param vdd={s.vdd} vcm={s.params['vcm']}\n" + body
 
 
+# ---- 6. the amplifier's gain as a transient write reads it --------------------------------------
+W_CODES = (0, 8, 15)       # codes of the write deck; rho is linear between them
+
+
+def rtop_deck(s):
+    """The top-reset switch's on-resistance at its operating point: mgs_core with the top reset
+    closed (rst_top high, the plates at vcm), 1 A at 1 kHz into topp, where every capacitor on the
+    plate is over 50 Mohm."""
+    p = s.params
+    return s.preamble("model: the top reset's on-resistance", core=True) + f"""Vdd vdd 0 {s.vdd}
+Vrp vrefp 0 {p['vrefp']}
+Vrn vrefn 0 {p['vrefn']}
+Vcm vcm 0 {p['vcm']}
+Vhi hi 0 {s.vdd}
+XCORE vdd 0 vrefp vrefn vcm vcm vcm 0 hi 0
++ hi 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0
++ hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 cmp_p cmp_n mgs_core
+Iap 0 xcore.topp dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 1k 1k
+let rt = mag(v(xcore.topp))
+echo RROW $&rt
+.endc
+.end
+"""
+
+
+def write_deck(s, r, r_top):
+    """mgs_resamp writing slot 0 of mgs_efcaps, one frame after another (benches/lib/mgs.py
+    Frames): a warm-up pair at code 8 (the frames after the reset period are not yet at the
+    amplifier's periodic state: 1% low at ss), then +r and -r at each code of W_CODES. Both
+    signs go into the same slot, so that the slot's own fixed offset (its switches' charge
+    with mismatch) cancels in the difference, and each frame first shares the slot's three
+    units onto topp2/topn2, held at vcm, from c0 fall to c9 rise: the slot starts its write
+    near vcm, as in conversion, where its units last held the top plates' residue. The inputs
+    carry the residue from 2 ns after the previous frame's amplifier reset (c15 fall) to c10
+    rise, then step to vcm through r_top. Returns (deck, [(code, frame+, frame-)])."""
+    vcm = s.params["vcm"]
+    fr = Frames(s.vdd)
+    plan = [(CODE_MID, False)] + [(c, True) for c in W_CODES]
+    pairs = []
+    for code, read in plan:
+        a = fr.add(write=0, tc=code, sa=[0], sc=[0])      # +r (even frames)
+        b = fr.add(write=0, tc=code, sa=[0], sc=[0])      # -r (odd frames)
+        if read:
+            pairs.append((code, a, b))
+    fr_lines, t_end = fr.pwl()
+    pts = {1: [f"0 {vcm}"], -1: [f"0 {vcm}"]}
+    for m in range(len(fr.frames)):
+        sign = 1 if m % 2 == 0 else -1
+        t_on, t_off = fr.edge(m - 1, 15, True) + 2e-9, fr.edge(m, 10)
+        for side in (1, -1):
+            v = vcm + side * sign * r / 2
+            pts[side] += [f"{t_on:.9e} {vcm}", f"{t_on + 5e-11:.9e} {v}",
+                          f"{t_off:.9e} {v}", f"{t_off + 5e-11:.9e} {vcm}"]
+    meas = []
+    for m in range(len(fr.frames)):
+        meas.append(f"meas tran w{m} find vs0 at={fr.edge(m, 15) + 2e-9:.9e}")
+        meas.append(f"echo WROW {m} $&w{m}")
+    deck = s.preamble("model: the amplifier's gain as a transient write reads it",
+                      reltol="3e-4") + f""".options klu
+Vdd vdd 0 {s.vdd}
+Vcm vcm 0 {vcm}
+Vtp tps 0 pwl({' '.join(pts[1])})
+Vtn tns 0 pwl({' '.join(pts[-1])})
+Rtp tps topp {r_top:.5g}
+Rtn tns topn {r_top:.5g}
+XAMP vdd 0 vcm topp topn ampp ampn amp_rst amp_en
++ {' '.join(f'tc{i}' for i in range(TRIM_UNITS))} mgs_resamp
+XEF vdd 0 vcm ampp ampn topp2 topn2 clr chg0 chg1 chg2 sa0 sa1 sa2 sb0 sb1 sb2 sc0 sc1 sc2 mgs_efcaps
+Vt2p topp2 0 {vcm}
+Vt2n topn2 0 {vcm}
+{fr_lines}
+.control
+set num_threads=1
+save v(xef.xs0.xup1.q) v(xef.xs0.xun1.q)
+tran 0.1n {t_end:.9e} 0 0.5n
+let vs0 = v(xef.xs0.xup1.q) - v(xef.xs0.xun1.q)
+{chr(10).join(meas)}
+.endc
+.end
+"""
+    return deck, pairs
+
+
+def write_gains(out, pairs, r):
+    """{code: G_w} from the write deck's rows."""
+    rows = {int(v[0]): v[1] for v in values(out, "WROW")}
+    gw = {}
+    for code, a, b in pairs:
+        if a not in rows or b not in rows:
+            fail(f"model: the write run printed frames {sorted(rows)}, not {a} and {b}")
+        gw[code] = (rows[a] - rows[b]) / (2 * r)
+        if not 1 < gw[code] < 100:
+            fail(f"model: the write gain at code {code} reads {gw[code]:.4g}")
+    return gw
+
+
+def rho_of(code, rho):
+    """rho at `code`, linear between the codes of W_CODES."""
+    lo = max(c for c in W_CODES if c <= code)
+    hi = min(c for c in W_CODES if c >= code)
+    if lo == hi:
+        return rho[lo]
+    return rho[lo] + (rho[hi] - rho[lo]) * (code - lo) / (hi - lo)
+
+
 # ---- netlist counts ------------------------------------------------------------------------------
 def resamp_units(netlist):
     """Cin's fixed units (xp-topp) and Cf's (xp-outp) in mgs_resamp, as the netlist has them."""
@@ -414,8 +536,10 @@ def k_table(s, times=None):
 
         k(code) = G(code) * Cq / Ctot * (1 + j)
 
-    The model bench uses it for its loop and its search; the efcoef bench judges its k at code 8
-    against the transistors' (the ef_agree row). `times` (a dict) collects each run's seconds."""
+    with G(code) = G_ac(code) rho(code), the AC gain in place scaled to what a transient write
+    leaves on the slot (write_deck). The model bench uses it for its loop and its search; the
+    efcoef bench judges its k at code 8 against the transistors' (the ef_agree row). `times`
+    (a dict) collects each run's seconds."""
     times = {} if times is None else times
     t = time.time()
     wp, wn = cdac_weights(s.run(cdac_deck(s), "cdac"))
@@ -438,6 +562,8 @@ def k_table(s, times=None):
     out = s.run(share_deck(s), "share")
     ctot = abs(one(out, "TROW", 1)[0])
     cq, ccmp = (abs(v) for v in one(out, "QROW", 2))
+    if not (300e-15 < ctot < 5e-12 and 50e-15 < cq < 1e-12):
+        fail(f"model: Ctot reads {ctot:.4g} F, Cq {cq:.4g} F")
     times["share"] = time.time() - t
 
     t = time.time()
@@ -449,10 +575,23 @@ def k_table(s, times=None):
         fail(f"model: the share switches' charge reads j = {jump:.4g}")
     times["jump"] = time.time() - t
 
-    k_codes = [g[c] * cq / ctot * (1 + jump) for c in range(16)]
-    return {"k_codes": k_codes, "g": g, "wp": wp, "wn": wn, "gcm": gcm, "cxp": cxp,
-            "cin_top": cin_top, "onoise": onoise, "ctot": ctot, "cq": cq, "ccmp": ccmp,
-            "jump": jump}
+    t = time.time()
+    r = values(s.run(rtop_deck(s), "rtop"), "RROW")
+    if len(r) != 1 or not 1 < r[0][0] < 1e5:
+        fail(f"model: the top-reset run read {r}")
+    r_top = r[0][0]
+    c_dac = (sum(wp) + sum(wn)) / 2
+    r_lsb = M.LSB * c_dac / ctot           # one LSB at the top plates
+    deck, pairs = write_deck(s, r_lsb, r_top)
+    gw = write_gains(s.run(deck, "write"), pairs, r_lsb)
+    rho = {c: gw[c] / g[c] for c in W_CODES}
+    times["write"] = time.time() - t
+
+    g_w = {c: g[c] * rho_of(c, rho) for c in range(16)}
+    k_codes = [g_w[c] * cq / ctot * (1 + jump) for c in range(16)]
+    return {"k_codes": k_codes, "g": g_w, "g_ac": g, "rho": rho, "r_top": r_top,
+            "wp": wp, "wn": wn, "gcm": gcm, "cxp": cxp, "cin_top": cin_top, "onoise": onoise,
+            "ctot": ctot, "cq": cq, "ccmp": ccmp, "jump": jump}
 
 
 def main():
@@ -487,16 +626,16 @@ def main():
     c_x = cxp - c_in - c_f
     cin_units_ff = (cin_u + CODE_MID) * cu * 1e15
     c_dac = (sum(wp) + sum(wn)) / 2
-    for name, v, lo, hi in (("Ctot", ctot, 300e-15, 5e-12), ("Cq", cq, 50e-15, 1e-12),
-                            ("Ccmp", ccmp, 1e-15, 1e-12), ("Cxp", cxp, c_in + c_f, 2e-12)):
+    for name, v, lo, hi in (("Ccmp", ccmp, 1e-15, 1e-12), ("Cxp", cxp, c_in + c_f, 2e-12)):
         if not lo < v < hi:
             fail(f"model: {name} reads {v:.4g} F, outside {lo:.3g}..{hi:.3g}")
     # the top plate's node while it is sampled: everything but the three shared Cef nodes
     c_samp = ctot - 3 * cq
 
-    g8 = g[CODE_MID]
-    p = M.Params(k_codes, wp, wn, c_dac, ctot, c_in, c_x, c_f, cq, onoise / g8, CMP_SIGMA, vos,
-                 gcm / g8, s.temp, a2=a2, a3=a3, c_samp=c_samp)
+    g8, g8_ac = g[CODE_MID], kt["g_ac"][CODE_MID]
+    # the amplifier's noise and common-mode gain referred to its input by its AC gain in place
+    p = M.Params(k_codes, wp, wn, c_dac, ctot, c_in, c_x, c_f, cq, onoise / g8_ac, CMP_SIGMA, vos,
+                 gcm / g8_ac, s.temp, a2=a2, a3=a3, c_samp=c_samp)
     rng = random.Random(seed)
     code, conv, cal_err = M.search(p, rng)
     k = k_codes[code]
@@ -515,6 +654,7 @@ def main():
         "best_code": best, "code_error": abs(code - best),
         "search_conversions": conv, "cm_root": M.cm_root(p.gcm_ratio * k),
         "k_model": k_codes[CODE_MID], "k_lo": k_codes[0], "k_hi": k_codes[15], "g8": g8,
+        "g8_ac": g8_ac, "write_pct": 100 * (kt["rho"][CODE_MID] - 1),
         "gcm_ratio": p.gcm_ratio, "vn_amp_uv": p.vn_amp * 1e6, "ctot_ff": ctot * 1e15,
         "cq_ff": cq * 1e15, "cdac_ff": c_dac * 1e15, "ccmp_ff": ccmp * 1e15,
         "cin_ff": c_in * 1e15, "cin_units_ff": cin_units_ff, "cx_ff": c_x * 1e15, "a2": a2, "a3": a3, "hd3_dbc": 20 * math.log10(

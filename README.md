@@ -47,7 +47,10 @@ Two runs: the schematic column is the second full sign-off run before any block 
 CI run of 2026-12-21 12:28 to 13:37 (commit "The conversion's k with the share switches' charge
 ..."), with the comparator and the residue amplifier simulated from their extracted layout; the
 controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.py). The final
-clean-clone run (2026-12-21 13:37 to 14:54, exit 0, SIGNOFF OPEN) gave the same figures. A run leaves
+clean-clone run (2026-12-21 13:37 to 14:54, exit 0, SIGNOFF OPEN) gave the same figures. The rows
+of the model and of efcoef (sndr, ef_agree, the stretch rows, model_k_agree and the model's own
+rows) are from `signoff sim` of those two benches at the five corners with the model's G read
+from a transient write (2026-12-22: efcoef 01:16..01:17, model 01:17..01:21). A run leaves
 its own table in `build/signoff/managedgainsar/spec/table.md`. docs/datasheet.md gathers the
 figures a user needs.
 
@@ -58,12 +61,12 @@ figures a user needs.
 | search_code_error | <= 1 step | | 0 | 1 | 1 | 0 | 0 | met |
 | comp_delay, 3 mV | <= 2 ns | 0.950 | | 1.106 | 1.182 | | | met |
 | resamp_noise | <= 150 uV | 114.9 | 67.9 | 61.7 | 70.6 | 66.9 | 86.9 | met |
-| sndr (model, 8 samples, worst) | >= 62 dB | | 65.6 | 67.7 | 66.4 | 64.7 | 63.2 | met |
+| sndr (model, 8 samples, worst) | >= 62 dB | | 65.5 | 67.7 | 66.4 | 65.0 | 63.3 | met |
 | power (adc) | <= 500 uW | 264.9 | 303.9 | | | | | met |
-| ef_agree | -2..2 % | +1.98 | +0.11 | +0.63 | +0.41 | +0.08 | +0.12 | met |
+| ef_agree (the model bench's own k at code 8) | -2..2 % | | +0.13 | +0.66 | +0.40 | +0.08 | -0.01 | met |
 | gain_spread_untrimmed (k(8) - 1) | printed | +2.10 | +1.90 | -0.16 | -0.26 | +2.26 | +1.10 | printed |
-| sndr_stretch (worst sample) | >= 68 dB | | 65.6 | 67.7 | 66.4 | 64.7 | 63.2 | printed: missed |
-| sfdr_stretch (worst sample) | >= 75 dB | | 74.2 | 74.9 | 75.1 | 73.0 | 73.2 | printed: missed on 5 of 40 |
+| sndr_stretch (worst sample) | >= 68 dB | | 65.5 | 67.7 | 66.4 | 65.0 | 63.3 | printed: missed on 32 of 40 |
+| sfdr_stretch (worst sample) | >= 75 dB | | 73.8 | 75.0 | 74.96 | 73.4 | 73.9 | printed: missed on 6 of 40 |
 
 | project row | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -86,7 +89,9 @@ figures a user needs.
 | resamp_offset_pair (sigma) | <= 4.5 mV | | 2.40 | | | | | met |
 | resamp_offset_in, _slot (3 sigma) | +-12, +-110 mV | | 17.4, 163 | | | | | open |
 | kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -5.53, +7.18 | | | | | met |
-| model_trim, model_cal_err, model_cm_root (8 samples) | +-1.5 %, 0, <= 0.45 | | -1.05..+0.29, 0, 0.30 | | | | | met |
+| model_k_agree (efcoef: the model bench's own k at code 8) | -2..2 % | | +0.13 | +0.66 | +0.40 | +0.08 | -0.01 | met |
+| model_trim (8 samples) | +-1.5 % | | -1.09..+0.65 | -0.70..+0.69 | -1.30..+0.65 | -0.70..+0.51 | -1.12..+0.04 | met |
+| model_cal_err, model_cm_root (8 samples, worst) | 0, <= 0.45 | | 0, 0.29 | 0, 0.29 | 0, 0.26 | 0, 0.34 | 0, 0.31 | met |
 | ctrl_failures, ctrl_search_conversions, ctrl_search_code_error | 0, <= 64, <= 1 | | 0, 64, 0 | | | | | met |
 | ctrl_flow: failures, DRC | 0, 0 | | 0, 0 | | | | | met |
 | ctrl_setup_slow, ctrl_hold_slow (ss 100 C 1.60 V) | >= 0 ns | | -0.035, +0.145 | | | | | open (setup) |

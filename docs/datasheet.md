@@ -87,7 +87,7 @@ k(15) - 1 from +7.18 to +8.76 %, so k = 1 is inside the trim range on every samp
 the other four corners (8 samples each, outside CI, 2026-12-21 15:18..15:30) one die of 32,
 ss_cold sample 8, has k(15) - 1 = -0.11 % (its trim range collapsed to 6.3 %), so k = 1 is out of
 its reach (open: kspread_corners on signoff/pending); the model's
-search on 40 draws (8 a corner) leaves -1.05..+0.75 % (model bench, CI).
+search on 40 draws (8 a corner) leaves -1.30..+0.69 % (model bench, below).
 
 Offsets (8 mismatch samples at tt, CI): the comparator's input offset -6.6..+8.0 mV (3 sigma
 8.0 mV, within the search's +-12 mV); the amplifier's offset referred to the top plates
@@ -102,23 +102,26 @@ without entering the loop; the +1 dBFS burst of review L-4 is `make sim SEARCH=1
 
 From the model (model bench: its own short simulations of the blocks at each corner and mismatch
 sample, the extracted comparator and amplifier; -1 dBFS tone at 148.9 kHz, 625 kHz band, after
-the model's trim search; 8 samples a corner, CI):
+the model's trim search; 8 samples a corner; `signoff sim ... model` at the five corners,
+2026-12-22 01:17..01:21):
 
-| corner | SNDR min..max | SFDR min..max |
-|---|---|---|
-| tt | 65.6..67.2 dB | 74.2..80.2 dB |
-| ss_cold | 67.7..69.4 dB | 74.9..81.6 dB |
-| ss_hot | 66.4..67.9 dB | 75.1..80.7 dB |
-| ff_cold | 64.7..66.5 dB | 73.0..79.9 dB |
-| ff_hot | 63.2..64.8 dB | 73.2..78.7 dB |
+| corner | SNDR min..max | SFDR min..max | trimmed code (8 draws) | k - 1 after trim |
+|---|---|---|---|---|
+| tt | 65.5..67.3 dB | 73.8..80.9 dB | 5..7 | -1.09..+0.65 % |
+| ss_cold | 67.7..69.5 dB | 75.0..82.3 dB | 6..11 | -0.70..+0.69 % |
+| ss_hot | 66.4..68.0 dB | 74.96..81.7 dB | 6..10 | -1.30..+0.65 % |
+| ff_cold | 65.0..66.5 dB | 73.4..80.1 dB | 5..8 | -0.70..+0.51 % |
+| ff_hot | 63.3..64.7 dB | 73.9..78.3 dB | 6..8 | -1.12..+0.04 % |
 
-The sndr row (>= 62 dB at the worst corner with mismatch) is met with 1.2 dB to spare at ff_hot;
-the stretch rows are printed: SNDR >= 68 dB is reached only on ss_cold draws (7 of 40), SFDR >=
-75 dB on 35 of 40.
+The sndr row (>= 62 dB at the worst corner with mismatch) is met with 1.3 dB to spare at ff_hot;
+the stretch rows are printed: SNDR >= 68 dB is reached on 8 draws of 40 (7 at ss_cold, 1 at
+ss_hot), SFDR >= 75 dB on 34 of 40. The model's search ends within one code of its own best
+code on every draw, with no cal_err.
 
 ## Error budget
 
-In-band noise referred to the input, uV rms (model bench, ranges over the 8 samples, CI):
+In-band noise referred to the input, uV rms (model bench, ranges over the 8 samples; the runs of
+the table above):
 
 | term | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -127,14 +130,16 @@ In-band noise referred to the input, uV rms (model bench, ranges over the 8 samp
 | amplifier input reset, 2 kT (Cin + Cx + Cf)/Cin^2 [B-5] | 204..206 | 149..150 | 185..186 | 223..226 | 276..279 |
 | slot kT/C | 20.9 | 16.0 | 19.9 | 21.4 | 26.5 |
 | comparator | 18.2 | 17.7 | 17.9 | 18.7 | 18.8 |
-| quantisation (shaped, after trim) | 38.6..45.0 | 38.8..47.3 | 39.3..47.4 | 40.6..46.3 | 39.6..46.2 |
-| total | 226..228 | 171..174 | 208..211 | 244..246 | 301..303 |
+| quantisation (shaped, after trim) | 38.5..46.9 | 40.2..47.1 | 37.6..46.9 | 40.2..46.2 | 38.3..43.8 |
+| total | 226..227 | 170..174 | 208..210 | 244..247 | 301..303 |
 
 The amplifier's input reset dominates at every corner; the drawn amplifier's input node carries
-167 fF beside Cin and Cf (docs/notes.md, sndr_stretch). The model's k sits 2.6..4.5 % below the
-transistors' (its G is the AC gain in place, without the write switch's charge that the
-transient's G carries), so its searched code lies 2..4 codes above the transistors'; its trimmed
-k, and so its SNDR, is its own search's.
+167 fF beside Cin and Cf (docs/notes.md, sndr_stretch). The model's k is G Cq/Ctot (1 + j), with
+G the amplifier's gain as a transient write leaves it on the slot: its AC gain in place times
+the write's factor, which carries the write switch's channel charge as the slot opens and the
+settling left then (+2.7 % at tt, -0.01 % at ss_cold, +0.4 % at ss_hot, +4.9 % at ff_cold, +4.4 %
+at ff_hot, nominal draw). At trim code 8 it agrees with the transistors' k within -0.01..+0.66 %
+over the corners (ef_agree and model_k_agree, efcoef, 2026-12-22 01:16..01:17).
 
 ## Power by block
 
@@ -165,7 +170,8 @@ toggles a few times a frame.
 
 ![comparator layout](layout_mgs_comp.png) ![amplifier layout](layout_mgs_resamp.png)
 
-Spectrum, NTF and SNDR against amplitude: `make model` at tt (model/plots.py, 2026-12-21);
+Spectrum, NTF and SNDR against amplitude: `make model` at tt (model/plots.py on the blocks'
+schematics, seed 1, 2026-12-22 01:23);
 k against trim code: the k table of the CI run (calib at tt), drawn by model/plots.py
 (TRIM_CSV); layouts: layout/plot.py.
 

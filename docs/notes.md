@@ -17,7 +17,7 @@ long runs. Figures name the run that made them (section "Runs").
   switches of all eighteen units per side load each top plate. Fix: switches cut to the
   smallest that settle at ss_cold (share and write 3 um, clear 1 um; top reset 10 um); the
   remaining junctions are in the loop and are trimmed, and the model's equation counts them
-  (efcoef reads them from an AC run at the operating point).
+  (the model bench's share run reads them at the operating point).
 - **Floating nodes stop the AC operating point.** efcoef's capacitance run failed ("Transient
   op failed"): the open slots and the top plates have no DC path. Fix: `.option rshunt=1e12`
   in the AC decks only (1 Tohm is 1e6 times the 1 MHz reactance of the smallest node).
@@ -358,6 +358,36 @@ cause, its fix):
   give k (1 + j), printing j as jump_pct. The design is unchanged; opening the shares after the
   top reset (when the top plates sit at vcm) would remove j's dependence on the residue, at the
   cost of a new frame for the search's A frames (left for a later change).
+- **The model's k sat 2.5..4.6% below the transistors', and ef_agree did not show it.** The
+  model bench's k at trim code 8 was 0.990..0.995 at tt and 0.964..0.977 at ff against 1.019
+  and 1.011..1.022 on transistors (CI run of 2026-12-21 12:28..13:40), while ef_agree printed
+  +0.08..+0.63%: efcoef judged its own equation (G from a transient write of its own, Ctot and
+  Cq from charges injected in its transient), not the model's k. Shown first by the row
+  model_k_agree (efcoef prints the model bench's own k, from model/bench.py k_table):
+  -2.48% tt, +0.67% ss_cold, -0.04% ss_hot, -4.63% ff_cold, -4.18% ff_hot (`signoff sim ...
+  efcoef` at the five corners, 2026-12-22 01:10..01:12). Cause: the model's G was the
+  amplifier's AC gain in place; a slot keeps what the amplifier wrote plus the write switch's
+  channel charge as chg opens, which follows the slot's voltage, less the settling left then.
+  At tt, nominal, the slot's voltage per residue was 9.10 just before chg opened (the AC gain
+  9.12) and 9.36 2 ns after (scratch run of efcoef's write deck, 2026-12-22 01:06). Fix: the model reads G the way a transient write reads it
+  (model/bench.py write_deck: the amplifier writes a slot at codes 0, 8 and 15, the slot read
+  2 ns after chg opens as the k benches read it) and scales the AC gain in place by that
+  factor, linear between the three codes (the factor moved by 0.1..0.5% from code 0 to 15 in
+  scratch runs at tt and ss, more than its error from a three-point line); efcoef's ef_model is
+  now the model bench's k, and ef_agree and model_k_agree read it: -0.01..+0.66% over the five
+  corners (2026-12-22 01:16..01:17), where the write's factor G/G_ac at code 8 is +2.7% tt,
+  -0.01% ss_cold, +0.4% ss_hot, +4.9% ff_cold, +4.4% ff_hot (settling left at ss, the switch's
+  charge at ff). The model's search now ends within a code of the
+  transistors' at tt (5..7 over 8 draws against 6), not 2..4 codes above.
+- **The write run's gain spread 1..6% with mismatch.** The first write deck put +r into slot 0
+  and -r into slot 1: at tt the factor read +1.1..+6.1% over 8 draws (`signoff sim ... model
+  --corner tt`, 2026-12-22 01:14). Cause: each slot's switches, with mismatch, leave a fixed
+  charge of their own, and the two slots' difference entered the gain. Fix: both signs into
+  the same slot, each write starting from a slot shared onto vcm (as in conversion, where a
+  slot last held the top plates' residue): +1.5..+2.9% over the same draws (01:15). The first
+  pair of writes after the reset period read 1% low at ss (the amplifier not yet at its
+  periodic state), so a warm-up pair comes first; reltol 3e-4 with KLU gave the gains within
+  0.03% of 1e-4.
 
 ## Decisions that change the plan
 
@@ -425,13 +455,6 @@ plates' junctions and the share. The search can also take a smaller S now that t
 has three levels (a half from vcm gives 10 LSB); choosing S is the search's design
 (trim_search). Open, on the pending list.
 
-**ef_agree (model and transistors within 2%).** Met, narrowly at ff: the equation with G from
-the amplifier's own run and the top plate's and slot node's capacitance from an AC run at the
-operating point gives k 0.77% (ss_hot) to 1.98% (ff_cold) above the transient's (second full
-run). The difference is about
-20..25 fF of top-plate capacitance that the transient shows and the AC run does not, nearly
-the same at every capacitor corner; its cause is not found yet.
-
 **resamp_power (the amplifier at tt, at most 220 uW).** Met at 217.7 uW until the reference was
 made robust to mismatch (k collapse, above); each attempt on sample 2's kspread deck and CI's
 sample 7 (tt, 2026-12-21 07:27..07:40), with its power:
@@ -496,15 +519,6 @@ and Cf (94 fF on the schematic: the pair's gates, the reset and trim switches; t
 extraction's wiring to vss, cs, vcm, vr and xn), which does not scale with the capacitor corner,
 so the term is worst where the MIM is low (ff: Cin 225 fF against 377 fF at ss). Ways out for
 the design (not taken here): less parasitic on xp, or a larger Cin with Cf, which raises Ctot.
-
-**The model's k against the transistors' (not a row; ef_agree, met, judges efcoef's equation).**
-The model bench's k at code 8 is 0.990..0.995 at tt, 0.964..0.977 at ff, against 1.019 and
-1.011..1.022 on transistors (CI run of 2026-12-21 12:28..13:40): its G is the amplifier's AC
-gain in place at 1 MHz (9.10..9.13 at tt), while efcoef's transient G (9.37) carries the write
-switch's channel charge as the slot opens, as k carries the share switches' (j). So the model's
-search ends 2..4 codes above the transistors'; its trimmed k, its quantisation term and its
-SNDR are those of its own search, which lands within 1.5% of 1 on every draw (model_trim).
-Not mended here: the model would read G from a transient write, as efcoef does.
 
 **resamp_gain_trimmed, search_code_error (the search on transistors, every corner).**
 1. The controller's search (S = 20 LSB, ZF_SHIFT = 1, A frames silent) on the whole converter,

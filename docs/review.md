@@ -50,8 +50,14 @@ that holds each one now. Figures name their runs (docs/notes.md, "Runs").
 | F-1 mismatch of `m=` arrays is one unit's | every matched array draws the array's mismatch | every array in spice/ written `m=N mult=N` (MOS and MIM); the merged extraction of the drawn amplifier carries `mult` with `m`; mismatch rows (samples = 8): comp_offset, resamp_offset_in, resamp_offset_slot, and the amplifier's offset against the Pelgrom estimate of its pair | held: the arrays draw their own mismatch; the core's offset sigma 2.40 mV is 1.06x the Pelgrom estimate of its pair (2.27 mV); comp_offset 3 sigma 8.0 mV (met); the amplifier's in-place offsets 17.4 mV and 163 mV (3 sigma) miss their rows: the pair's own random offset, open (pending) (CI run of 2026-12-21 08:32..09:14) |
 | F-2 the whole converter cannot run at five corners inside CI | adc rows at every corner, CI within 45 minutes on 8 cores | `adc` runs at all five corners in CI (21 conversions from power-up, 20 judged: at least as strict as the first cut's 56 judged from conversion 8, since every valid conversion is judged); KLU in the converter's and the k benches' transients; the CI wall time and core minutes in docs/notes.md | adc at all five corners in CI: held; the 45 minutes: open since the search on transistors joined CI (the clean-clone run of 2026-12-21 12:28..13:40 took 72 minutes with other load beside it, its jobs 513 minutes; docs/notes.md, wall times); dc_error misses at three corners (0.2..0.3 LSB), open (pending) |
 | F-3 stability and start-up are not shown | phase margins of the differential and CMFB loops, step overshoot, bias start-up | `resamp_loop` rows resamp_pm, resamp_cmfb_pm; `resamp` row resamp_overshoot; `resamp_startup` row resamp_startup (fast and slow supply ramps, every bias line from zero), all at every corner | held: phase margins 96.5..104.7 deg (differential) and 102.1..113.2 deg (CMFB), overshoot 0, bias up in 100..128 ns and every line within 2% in 1283..1575 ns (CI run of 2026-12-21 08:32..09:14) |
-| F-4 model and transistors agree on k only at the limit | ef_agree with margin | efcoef reads Ctot and a Cef unit's node from known charges in the transient at the conversion's operating point (the AC run had its floating top plates at 0.46 V) | held: ef_agree +0.08..+0.63% at the five corners (CI run of 2026-12-21 08:32..09:14; it was +1.98% at ff_cold) |
-| F-5 benches repeat the core's wiring and a block's sizes | one source for the core's wiring and for Cef | benches/lib/kmeas.py (calib, efcoef) instantiates one mgs_core with held controls; resamp and resamp_noise load the amplifier with mgs_efcaps itself; efcoef measures the top reset's on-resistance | held: one instance of mgs_core in the k benches; mgs_efcaps itself loads the amplifier's benches; the top reset's resistance is read by an AC run (254 ohm at tt, 1.09 kohm at ss_cold) |
+| F-4 model and transistors agree on k only at the limit | ef_agree with margin | efcoef judges the model bench's own k at code 8 (model/bench.py k_table: Ctot and a Cef unit's node from the share state with the top plates held at the conversion's operating point, G from a transient write) against the transistors' k: rows ef_agree and model_k_agree | held: -0.01..+0.66% at the five corners (efcoef, 2026-12-22 01:16..01:17) |
+| F-5 benches repeat the core's wiring and a block's sizes | one source for the core's wiring and for Cef | benches/lib/kmeas.py (calib, efcoef) instantiates one mgs_core with held controls; resamp and resamp_noise load the amplifier with mgs_efcaps itself; the model bench measures the top reset's on-resistance for its write run | held: one instance of mgs_core in the k benches; mgs_efcaps itself loads the amplifier's benches; the top reset's resistance is read by an AC run (254 ohm at tt, 1.09 kohm at ss_cold) |
 | F-6 extraction multiplies the devices | extracted benches fast enough for CI, mismatch of merged arrays | the drawn amplifier's merged extraction (parallel units merged, `m` with `mult`) is the netlist signoff simulates; device counts in docs/notes.md | held: 1361 drawn devices extract as 186 (m = mult = N); kspread over 8 samples on the extraction found the reference's one-unit diode (docs/notes.md) and now holds every sample inside the trim range (CI run of 2026-12-21 08:32..09:14) |
 | F-7 project files speak in issue numbers | the project's own terms | README, the review table, notes, comments and the configuration name "the second plan review, case N" | held: no issue number is left in the project's files |
 | F-8 the amplifier reaches its running state only after ~8 conversions | the amplifier ready for every judged conversion and for the search | cause found (operating point with floating nodes, and lines of 0.5..1.8 pF fed by 1 uA branches), fixed (power-up bench, decoupling a quarter); `adc` row resamp_inplace over every valid conversion at every corner; start-up time stated (2 us) and held by resamp_startup | held: resamp_inplace 1.7..24.3 uV over every valid conversion at the five corners; the stated start-up time of 2 us against resamp_lines 1283..1575 ns (CI run of 2026-12-21 08:32..09:14) |
+
+## Later findings
+
+| finding | what it guards | test or run in the project | status |
+|---|---|---|---|
+| The model's own k | the model's loop and search use the transistors' k | ef_agree judged efcoef's equation while the model's AC-gain k sat 2.5..4.6% low; both rows now read the model bench's k | held: -0.01..+0.66% |
