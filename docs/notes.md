@@ -381,7 +381,7 @@ cause, its fix):
   transistors' at tt (5..7 over 8 draws against 6), not 2..4 codes above.
 - **The write run's gain spread 1..6% with mismatch.** The first write deck put +r into slot 0
   and -r into slot 1: at tt the factor read +1.1..+6.1% over 8 draws (`signoff sim ... model
-  --corner tt`, 2026-12-22 01:14). Cause: each slot's switches, with mismatch, leave a fixed
+  --corner tt`, 2026-12-22 01:13). Cause: each slot's switches, with mismatch, leave a fixed
   charge of their own, and the two slots' difference entered the gain. Fix: both signs into
   the same slot, each write starting from a slot shared onto vcm (as in conversion, where a
   slot last held the top plates' residue): +1.5..+2.9% over the same draws (01:15). The first
