@@ -637,6 +637,17 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   The search at every corner: codes 6, 7, 7, 6, 7 (tt, ss_cold, ss_hot, ff_cold, ff_hot), code
   errors 0, 1, 1, 0, 0, gain errors after trim -0.001, -1.03, -1.15, +0.31, +0.15%, 64
   conversions, no cal_err. README.md's table and docs/datasheet.md come from it.
+- The seventh clean-clone CI run (commit "The model's G as a transient write leaves it on the
+  slot ...", 2026-12-22 01:24 to 01:48, 1407 s): mgs_comp and mgs_resamp SIGNOFF PASS; the
+  converter SIGNOFF FAIL on one item: the fault efcaps_cef_short no longer failed model_trim
+  (the model's trimmed k with the short Cef stayed within 1.5%; notes above). The model's rows
+  and ef_agree as in the `signoff sim` runs of 01:16..01:21; the search and the k table as in
+  the sixth run.
+- The eighth clean-clone CI run (commit "Notes: the time of the first write deck's run",
+  2026-12-22 02:38 to 03:12, `make test` 2004 s): exit 0; mgs_comp and mgs_resamp SIGNOFF
+  PASS; the converter SIGNOFF OPEN, every failing row and the fault efcaps_cef_short (a listed
+  miss) on signoff/pending, the fault efcaps_cef_short_calerr caught; the same figures as the
+  seventh run.
 
 ## Wall times [B-4]
 
@@ -718,3 +729,11 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   of each job's wall time, read from its log files; under load they are an upper bound of its
   core minutes (calib's jobs run two processes each for the first third of their time). No CPU
   time was read from the runs: the core minutes stated are estimates from the job-minutes.
+- The seventh and eighth clean-clone CI runs (2026-12-22) took 1407 s (23.5 minutes, with up to
+  four scratch simulations of the next change beside it) and 2005 s (33.4 minutes, with no
+  other simulation of this project beside it; why it took longer was not found): within the
+  45-minute bar on this machine, whose cores ran the same benches about 2.5 times faster than
+  on 2026-12-21 (calib 688..736 s a corner in the seventh run against about 33 minutes). The eighth run's jobs' wall times add up to 211 minutes (calib 81, model 47, adc 33,
+  resamp_startup 11, resamp 10, efcoef 8, kspread 8, resamp_offset 5, the flow 5, the rest 3)
+  and its faults' to 13; calib's jobs run two ngspice processes each for most of their time.
+  No CPU time was read: the core minutes stated are estimates from the job-minutes.
