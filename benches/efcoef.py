@@ -15,7 +15,8 @@ Prints: ef_tran, ef_cal, ef_model, agree_pct = 100*(ef_model/ef_tran - 1), cal_a
 100*(ef_cal/ef_tran - 1), g_insitu (the transistors' gain in place, slot per residue), jump_pct
 (j on transistors), and the model's parts: g_model (G at code 8), g_ac (its AC gain in place),
 write_pct (100 (G/g_ac - 1)), ctot_ff, cq_ff, r_top_ohm (the top reset's on-resistance),
-model_jump_pct.
+model_jump_pct; and the two paths each on its own (benches/lib/kmeas.py add_paths): ka_kb_pct =
+100*(ka/kb - 1) and paths_pct = 100*(2 ka - kb - 1), the in-band coefficient they give.
 """
 import os
 import sys
@@ -24,7 +25,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 from mgs import Setup, Frames  # noqa: E402
-from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: E402
+from kmeas import add_group, add_jump, add_paths, deck, frame_rows, jump_of, k_of, paths_of  # noqa: E402
 import bench as model_bench  # noqa: E402  (model/bench.py)
 
 CODE = 8
@@ -36,12 +37,14 @@ def main():
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
     g_conv = add_group(fr, CODE, "lsb")
     g_cal = add_group(fr, CODE, "cal")
+    g_paths = add_paths(fr, CODE)
     jmp = add_jump(fr, CODE)
     out = s.run(deck(s, fr, "efcoef: k on transistors"), "ktran")
     rows = frame_rows(out, len(fr.frames))
     j = jump_of(rows, jmp)
     ef_tran, g_insitu, _ = k_of(rows, g_conv, "lsb")
     ef_cal, _, _ = k_of(rows, g_cal, "cal")
+    ka, kb = paths_of(rows, g_paths)
     ef_tran *= 1 + j
     ef_cal *= 1 + j
 
@@ -52,6 +55,7 @@ def main():
         "ef_tran": ef_tran, "ef_cal": ef_cal, "ef_model": ef_model,
         "agree_pct": 100 * (ef_model / ef_tran - 1),
         "cal_agree_pct": 100 * (ef_cal / ef_tran - 1),
+        "ka_kb_pct": 100 * (ka / kb - 1), "paths_pct": 100 * (2 * ka - kb - 1),
         "g_insitu": g_insitu, "jump_pct": 100 * j,
         "g_model": kt["g"][CODE], "g_ac": kt["g_ac"][CODE],
         "write_pct": 100 * (kt["g"][CODE] / kt["g_ac"][CODE] - 1),

@@ -183,3 +183,39 @@ def k_of(rows, idx, kind):
     k = (dlt(C) - dlt(F)) / den
     gains = [r[4] / R(r) for r in (A, B, D, E)]
     return k, sum(gains) / len(gains), abs(R(A))
+
+
+# ---- the two EF paths on their own -------------------------------------------------------------
+# The conversion's order with residues of one sign: Z, A, B write slots 2, 1, 0 with the same kick,
+# each sharing its own (cleared) slot's three units from c0 fall to c9 rise (three Cef units on the
+# top plates, as in conversion); C shares B's 2Cef straight and A's Cef crossed and clears every
+# slot. With A's kick left out the share reads the straight path alone (ka = de_C / 2 de_B), with
+# B's left out the crossed path alone (kb = -de_C / de_A), e the top plates at c9 and de the
+# difference between the +d and -d halves. NTF(z) = 1 - 2 ka z^-1 + kb z^-2: the in-band
+# coefficient is 2 ka - kb.
+def _write(fr, code, slot, kick):
+    return fr.add(write=slot, sa=[slot], sc=[slot], tc=code, kick=kick)
+
+
+def _half(fr, code, kz, ka, kb):
+    return [_write(fr, code, 2, kz), _write(fr, code, 1, ka), _write(fr, code, 0, kb),
+            fr.add(tc=code, clear=[0, 1, 2], sa=[0], sb=[1])]
+
+
+def add_paths(fr, code):
+    """Seventeen frames measuring the straight and the crossed path on their own: a frame that
+    clears every slot (the groups above leave slots 0 and 1 written), then four halves."""
+    p, m = {"b0": (0, 1)}, {"b0": (1, 0)}
+    fr.add(tc=code, clear=[0, 1, 2])
+    return (_half(fr, code, p, {}, p) + _half(fr, code, m, {}, m)
+            + _half(fr, code, p, p, {}) + _half(fr, code, m, m, {}))
+
+
+def paths_of(rows, idx):
+    """(ka, kb) from add_paths's frames."""
+    e = lambda i: rows[i][1]
+    s_p, s_m, c_p, c_m = idx[0:4], idx[4:8], idx[8:12], idx[12:16]
+    den_a, den_b = 2 * (e(s_p[2]) - e(s_m[2])), e(c_p[1]) - e(c_m[1])
+    if abs(den_a) < 1e-6 or abs(den_b) < 1e-6:
+        fail("paths: the residues are zero: the kick did not reach the top plates")
+    return (e(s_p[3]) - e(s_m[3])) / den_a, -(e(c_p[3]) - e(c_m[3])) / den_b

@@ -147,9 +147,11 @@ class Frames:
 
     Each frame is a dict: write (slot or None), clear (slots written with zero), clear_all (bool),
     sa, sb, sc (lists of slots), tc (0..15), and levels of the bench's own lines
-    {name: (level_before_kick, level_after_kick)}: the first is set during the previous frame's
-    tracking (c12 rise, while the top plates are held at vcm), the step happens at c1 fall (the
-    first bit cycle's fall). The trim code changes at the previous frame's c15 fall, while the
+    {name: (level_before_kick, level_after_kick)}: the first is set 1 ns after the previous
+    frame's write has ended (chg opens at c15 rise), while the top plates are still held at vcm,
+    the step happens at c1 fall (the first bit cycle's fall). A line that moved during a write
+    would disturb it: the top reset holds the plates with a time constant of about 2 ns at
+    ss_cold, and the amplifier reads the plates through Cin until chg opens. The trim code changes at the previous frame's c15 fall, while the
     amplifier is in reset and the top plates are still held. A reset period of one frame with
     every slot cleared comes first.
     """
@@ -217,7 +219,7 @@ class Frames:
                 if lo is None:
                     continue
                 if m > 0:
-                    put(name, self.edge(m - 1, 12), lo)  # set while the top plates are held
+                    put(name, self.edge(m - 1, 15) + 1e-9, lo)  # after the write, plates held
                 put(name, self.edge(m, 1, True), hi)     # the kick, at c1 fall
             put("amp_en", self.edge(m, 9), 1)
             put("amp_rst", self.edge(m, 9, True), 0)
