@@ -12,10 +12,10 @@ Two simulations, side by side (two ngspice processes, one thread each):
    input is vcm on both sides (the search holds smp low: the CDAC does not sample).
    Read: cal's rise (posedge c10 of F0), cal_done's rise (negedge c15 of the last vote), the
    trim code on tc[14:0] and cal_err after cal_done.
-2. The k table (benches/trim.py): the conversion's k, k (1 + j) with the share switches'
-   charge j, with 1-LSB residues at all 16 codes, and at code 8 with the search's step S
-   (benches/lib/kmeas.py: one mgs_core with held controls). It does not depend on the search,
-   so it runs beside it; the best code (the smallest |k - 1|) is read from it.
+2. The k table (benches/trim.py): the conversion's in-band EF coefficient 2 ka - kb with
+   1-LSB residues at all 16 codes, and at code 8 with the search's step S (benches/lib/kmeas.py:
+   one mgs_core with held controls). It does not depend on the search, so it runs beside it;
+   the best code (the smallest |k - 1|) and the searched code's gain error are read from it.
 
 Prints (name = number):
   final_code     the searched code

@@ -4,11 +4,11 @@
 Review F-1 and L-5: the trim must reach k = 1 on every die. One transient on transistors
 (benches/lib/kmeas.py: mgs_cdac's real top plates with its drivers held at mid code, mgs_comp's
 input on them, mgs_resamp and mgs_efcaps, run through the converter's frame): a warm-up group
-(not read: the frames after the reset period) and two measurement groups, k at trim code 0 and
-at code 15, with residues of 1 LSB (the conversion's size, as bench calib), and the two frames
-of the share switches' charge j. k = G*Cef/Ctot (1 + j) (benches/lib/kmeas.py), so (k - 1) is
-the gain error that the trim must cancel. Run by signoff once per corner and sample
-(the header carries the sample's mismatch draw).
+(not read: the frames after the reset period) and two measurement groups, the in-band k at trim
+code 0 and at code 15, with residues of 1 LSB (the conversion's size, as bench calib), and the
+two frames of the share switches' charge j (printed). k is the conversion's in-band coefficient
+2 ka - kb (benches/lib/kmeas.py), so (k - 1) is the gain error that the trim must cancel. Run by
+signoff once per corner and sample (the header carries the sample's mismatch draw).
 
 Prints (name = number):
   range_lo_pct   k(0) - 1, %   (must be below -0.5: k = 1 lies inside the range, half a step in)
@@ -30,16 +30,16 @@ from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: 
 def main():
     s = Setup("kspread")
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
-    add_group(fr, 0, "lsb")   # warm-up, not read
-    lo = add_group(fr, 0, "lsb")
-    hi = add_group(fr, 15, "lsb")
+    add_group(fr, 0)          # warm-up, not read
+    lo = add_group(fr, 0)
+    hi = add_group(fr, 15)
     jmp = add_jump(fr)
     t0 = time.time()
     out = s.run(deck(s, fr, "kspread: k at trim codes 0 and 15"), "kspread")
     rows = frame_rows(out, len(fr.frames))
-    j = jump_of(rows, jmp)             # the conversion's k is k (1 + j) (benches/lib/kmeas.py)
-    k_lo = k_of(rows, lo, "lsb")[0] * (1 + j)
-    k_hi = k_of(rows, hi, "lsb")[0] * (1 + j)
+    j = jump_of(rows, jmp)
+    k_lo = k_of(rows, lo)[0]
+    k_hi = k_of(rows, hi)[0]
     seed = os.environ.get("SIGNOFF_SEED", "-")
     sys.stderr.write(f"kspread: {len(fr.frames)} frames in {time.time() - t0:.0f} s at {s.corner}"
                      f" (seed {seed})\n")

@@ -4,11 +4,11 @@
 
 One transient on transistors (benches/lib/kmeas.py): one mgs_core with held controls (the CDAC's
 drivers at mid code, the comparator's clock low, no sampling), its amplifier and slots run
-through the converter's frame. k = G*Cef/Ctot (1 + j), with j the share switches' charge that
-the conversion's residue carries into the amplifier (benches/lib/kmeas.py), so k = 1 is the
-target gain and (k - 1) the gain error. k is measured with residues of 1 LSB (the conversion's
-size; second plan review, case 3), and once at code 8 with the search's step S (20 LSB) to print
-how much the gain moves with the swing.
+through the converter's frame in the conversion's order. k is the conversion's in-band EF
+coefficient 2 ka - kb (benches/lib/kmeas.py: residues of one sign into the crossed slot, then the
+straight one, then the share), so k = 1 is the target gain and (k - 1) the gain error. k is
+measured with residues of 1 LSB (the conversion's size; second plan review, case 3), and once at
+code 8 with the search's step S (20 LSB) to print how much the gain moves with the swing.
 
 Figures (name = number):
   spread_pct     gain error before trim (code 8, the reset code), %
@@ -19,7 +19,7 @@ Figures (name = number):
   range_lo_pct, range_hi_pct   k(0) - 1 and k(15) - 1, %
   k_swing_pct    k at S over k at 1 LSB, minus 1, % (code 8)
   g_mid          the amplifier's closed-loop gain in place at code 8
-  jump_pct       j, % (in every k above)
+  jump_pct       j, the share switches' charge, % (carried by every k above)
 Writes trim_k.csv (code, k, gain) in its work folder.
 """
 import os
@@ -34,8 +34,8 @@ from kmeas import add_group, add_jump, deck, frame_rows, jump_of, k_of  # noqa: 
 def table(s):
     """The k table on Setup s: ({code: k}, figures); the figures as listed above."""
     fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
-    add_group(fr, 0, "lsb")   # a first group, not read: the frames after the reset period
-    groups = [(c, "lsb", add_group(fr, c, "lsb")) for c in range(16)]
+    add_group(fr, 0)          # a first group, not read: the frames after the reset period
+    groups = [(c, "lsb", add_group(fr, c)) for c in range(16)]
     groups.append((8, "S", add_group(fr, 8, "S")))
     jmp = add_jump(fr)
     t0 = time.time()
@@ -45,8 +45,7 @@ def table(s):
     k_s = None
     j = jump_of(rows, jmp)
     for code, kind, idx in groups:
-        k, g, r = k_of(rows, idx, kind)
-        k *= 1 + j                      # the conversion's k (benches/lib/kmeas.py)
+        k, g = k_of(rows, idx)
         if kind == "lsb":
             ks[code], gs[code] = k, g
         else:

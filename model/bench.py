@@ -34,10 +34,12 @@ extractions apply; from make, a header for CORNER/VDD/TEMP and the leaf files):
           the conversion's, review F-4): Ctot = the differential charge per volt; then a lone
           AC source on an unshared Cef unit's node: Cq (the unit with its switch junctions,
           what holds the written charge); then the comparator's input capacitance (clock low).
-  jump    mgs_core with held controls through three frames (benches/lib/kmeas.py add_jump): a
-          cleared slot's three units shared while half of Cs steps by +S, then -S; j = the top
-          plates' step when the share opens at c9, per volt of residue (the share switches'
-          channel charge, which the conversion's residue carries into the amplifier).
+  jump    mgs_core with held controls (benches/lib/kmeas.py): a +1 LSB and a -1 LSB write of a
+          slot, each followed by a frame that writes nothing: p_pre = the top plates' level at
+          the next sampling instant per volt of the amplifier's output; then two frames
+          (add_jump) that share a cleared slot's three units while half of Cs steps by +S, then
+          -S: j = the top plates' step when the share opens at c9, per volt of residue (the share
+          switches' channel charge, which the conversion's residue carries into the amplifier).
   bootsw  two mgs_bootsw, each driving a sampling nfet of the MSB's size onto 128 Cu, with the
           other eight bits' sampling gates as their load, a -1 dBFS sine at fs/16 and 16 frames
           of tracking: the differential held value at each sampling instant (rst_top opening)
@@ -47,15 +49,16 @@ The comparator's noise is not simulated (a transient noise run does not fit the 
 worst of the corners' .noise estimates in docs/notes.md (comparator first cut: 158..283 uV),
 283 uV at the top plates, at every corner. Its share of the budget is shaped and small.
 
-Then k(code) = G(code) * Cq / Ctot * (1 + j) (k_table; efcoef judges its k at code 8 against the
-transistors' in the ef_agree row), mgs_model.search (the vote logic) for the trimmed code,
+Then the in-band k(code) = G(code) Cq/Ctot (1 + j) + the previous reset's term (k_table; efcoef
+judges its k at code 8 against the transistors' in the ef_agree row), mgs_model.search (the vote logic) for the trimmed code,
 and mgs_model.convert with a -1 dBFS coherent tone (N = 4096, bin 61: 148.9 kHz, so that
 HD2 and HD3 fall in the band), seeded from $SIGNOFF_SEED.
 
 Prints (name = number): sndr_db, sfdr_db, the budget in uV (bud_*), k_trim, trim_code,
 trim_err_pct (100 (k_trim - 1)), cal_err, best_code (the smallest |k - 1| of the model's k per
 code), code_error (|trim_code - best_code|), cm_root, k_model (k at code 8), g8 (G at code 8),
-g8_ac (G_ac at code 8), write_pct (100 (rho(8) - 1)), gcm_ratio, vn_amp_uv, ctot_ff, cq_ff,
+g8_ac (G_ac at code 8), write_pct (100 (rho(8) - 1)), pre_pct (the previous reset's share of
+k at code 8, %), p_pre, gcm_ratio, vn_amp_uv, ctot_ff, cq_ff,
 cdac_ff, ccmp_ff, cxp_ff, a2, a3, cmp_offset_mv, jump_pct, dnl_max_lsb (the DAC's worst step
 from the simulated weights).
 Any failed simulation or unread figure exits non-zero with a message; no figure is printed then.
@@ -72,7 +75,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, HERE)
 from mgs import Frames, Setup, fail, values  # noqa: E402
-from kmeas import add_jump, deck as k_deck, frame_rows, jump_of  # noqa: E402
+from kmeas import KICKS, add_jump, deck as k_deck, frame_rows, jump_of  # noqa: E402
 import mgs_model as M  # noqa: E402
 
 F_AC = 1e6
@@ -531,13 +534,19 @@ def one(out, key, n):
 
 
 def k_table(s, times=None):
-    """The model's EF coefficient per trim code and the block figures it is made of, from the
-    cdac, resamp, share and jump simulations above at this corner and sample:
+    """The model's in-band EF coefficient per trim code and the block figures it is made of,
+    from the simulations above at this corner and sample:
 
-        k(code) = G(code) * Cq / Ctot * (1 + j)
+        k(code) = k_path(code) + k_pre(code)
+        k_path  = G(code) * Cq / Ctot * (1 + j)              each path's share
+        k_pre   = G(code) * p_pre * (1 - 3 Cq/Ctot) * (1 + j)  the previous reset, on r(n-1)
 
     with G(code) = G_ac(code) rho(code), the AC gain in place scaled to what a transient write
-    leaves on the slot (write_deck). The model bench uses it for its loop and its search; the
+    leaves on the slot (write_deck), and p_pre the top plates' level at the sampling instant per
+    volt of the previous conversion's amplifier output (its reset at c15 fall reaches the top
+    plates through Cin and Cf while the top reset holds them, slowly at ss_cold); that level is
+    on the plate's node outside the three shared units, weight 1 - 3 Cq/Ctot after the share. So
+    the loop feeds back (2 k_path + k_pre) r(n-1) - k_path r(n-2), and k is its in-band sum. The model bench uses it for its loop and its search; the
     efcoef bench judges its k at code 8 against the transistors' (the ef_agree row). `times`
     (a dict) collects each run's seconds."""
     times = {} if times is None else times
@@ -567,12 +576,24 @@ def k_table(s, times=None):
     times["share"] = time.time() - t
 
     t = time.time()
-    fr = Frames(s.vdd, kick_lines=["s1p", "s1n"])
+    fr = Frames(s.vdd, kick_lines=["b0", "s1p", "s1n"])
+    # the previous reset's term: a +1 LSB and a -1 LSB write of slot 0 (its units on the top
+    # plates until c9, as in conversion), each followed by a frame that only clears the slots
+    pre_idx = []
+    for kick in KICKS["lsb"]:
+        pre_idx.append(fr.add(write=0, sa=[0], sc=[0], tc=CODE_MID, kick=kick))
+        pre_idx.append(fr.add(clear=[0, 1, 2], tc=CODE_MID))
     jmp = add_jump(fr, CODE_MID)
-    jump = jump_of(frame_rows(s.run(k_deck(s, fr, "model: the share switches' charge"), "jump"),
-                              len(fr.frames)), jmp)
+    rows = frame_rows(s.run(k_deck(s, fr, "model: the share switches' charge, the previous reset"),
+                            "jump"), len(fr.frames))
+    jump = jump_of(rows, jmp)
     if not -0.1 < jump < 0.1:
         fail(f"model: the share switches' charge reads j = {jump:.4g}")
+    wp_, np_, wm_, nm_ = pre_idx
+    dv = rows[wp_][4] - rows[wm_][4]
+    if abs(dv) < 1e-3:
+        fail("model: the writes of the previous-reset frames left no voltage on the slot")
+    p_pre = (rows[np_][0] - rows[nm_][0]) / dv
     times["jump"] = time.time() - t
 
     t = time.time()
@@ -588,8 +609,11 @@ def k_table(s, times=None):
     times["write"] = time.time() - t
 
     g_w = {c: g[c] * rho_of(c, rho) for c in range(16)}
-    k_codes = [g_w[c] * cq / ctot * (1 + jump) for c in range(16)]
-    return {"k_codes": k_codes, "g": g_w, "g_ac": g, "rho": rho, "r_top": r_top,
+    k_path = [g_w[c] * cq / ctot * (1 + jump) for c in range(16)]
+    kp_codes = [g_w[c] * p_pre * (1 - 3 * cq / ctot) * (1 + jump) for c in range(16)]
+    k_codes = [a + b for a, b in zip(k_path, kp_codes)]
+    return {"k_codes": k_codes, "k_path": k_path, "kp_codes": kp_codes, "p_pre": p_pre,
+            "g": g_w, "g_ac": g, "rho": rho, "r_top": r_top,
             "wp": wp, "wn": wn, "gcm": gcm, "cxp": cxp, "cin_top": cin_top, "onoise": onoise,
             "ctot": ctot, "cq": cq, "ccmp": ccmp, "jump": jump}
 
@@ -600,7 +624,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     times = {}
     kt = k_table(s, times)
-    k_codes, g, wp, wn = kt["k_codes"], kt["g"], kt["wp"], kt["wn"]
+    k_codes, kp_codes, g, wp, wn = kt["k_codes"], kt["kp_codes"], kt["g"], kt["wp"], kt["wn"]
     gcm, cxp, cin_top, onoise = kt["gcm"], kt["cxp"], kt["cin_top"], kt["onoise"]
     ctot, cq, ccmp, jump = kt["ctot"], kt["cq"], kt["ccmp"], kt["jump"]
 
@@ -635,15 +659,15 @@ def main():
     g8, g8_ac = g[CODE_MID], kt["g_ac"][CODE_MID]
     # the amplifier's noise and common-mode gain referred to its input by its AC gain in place
     p = M.Params(k_codes, wp, wn, c_dac, ctot, c_in, c_x, c_f, cq, onoise / g8_ac, CMP_SIGMA, vos,
-                 gcm / g8_ac, s.temp, a2=a2, a3=a3, c_samp=c_samp)
+                 gcm / g8_ac, s.temp, a2=a2, a3=a3, c_samp=c_samp, kp_codes=kp_codes)
     rng = random.Random(seed)
     code, conv, cal_err = M.search(p, rng)
-    k = k_codes[code]
+    k, kp = k_codes[code], kp_codes[code]
     best = min(range(16), key=lambda c: abs(k_codes[c] - 1))
     x = M.tone(N_FFT, TONE_BIN, DBFS)
-    y = [p.dac(c, ideal=True) for c in M.convert(x, p, k, rng)]
+    y = [p.dac(c, ideal=True) for c in M.convert(x, p, k, rng, kp=kp)]
     sndr, sfdr = M.sndr_sfdr(y, TONE_BIN)
-    bud = M.budget(p, k)
+    bud = M.budget(p, k, kp)
     levels = [p.dac(c) for c in range(256)]
     dnl = max(abs((levels[c + 1] - levels[c]) / M.LSB - 1) for c in range(255))
 
@@ -652,9 +676,10 @@ def main():
     fig.update({
         "k_trim": k, "trim_code": code, "trim_err_pct": 100 * (k - 1), "cal_err": int(cal_err),
         "best_code": best, "code_error": abs(code - best),
-        "search_conversions": conv, "cm_root": M.cm_root(p.gcm_ratio * k),
+        "search_conversions": conv, "cm_root": M.cm_root(p.gcm_ratio * (k - kp)),
         "k_model": k_codes[CODE_MID], "k_lo": k_codes[0], "k_hi": k_codes[15], "g8": g8,
         "g8_ac": g8_ac, "write_pct": 100 * (kt["rho"][CODE_MID] - 1),
+        "pre_pct": 100 * kp_codes[CODE_MID] / k_codes[CODE_MID], "p_pre": kt["p_pre"],
         "gcm_ratio": p.gcm_ratio, "vn_amp_uv": p.vn_amp * 1e6, "ctot_ff": ctot * 1e15,
         "cq_ff": cq * 1e15, "cdac_ff": c_dac * 1e15, "ccmp_ff": ccmp * 1e15,
         "cin_ff": c_in * 1e15, "cin_units_ff": cin_units_ff, "cx_ff": c_x * 1e15, "a2": a2, "a3": a3, "hd3_dbc": 20 * math.log10(

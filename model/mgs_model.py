@@ -7,17 +7,23 @@ Cdac/Ctot of an input step).
 The loop (architecture section 2). Conversion n quantises u(n) = x(n) + f(n) with the SAR and
 leaves the residue r(n) = u(n) - D(code); the slots feed back
 
-    f(n) = k * (2 w(n-1) - w(n-2)),     w = r + e_w   (what the amplifier wrote: the residue
-                                                       plus its noise and the slot's kT/C)
+    f(n) = (2 k - kp) w(n-1) - (k - kp) w(n-2),   w = r + e_w   (what the amplifier wrote: the
+                                                   residue plus its noise and the slot's kT/C)
 
-so the output y = D_ideal(code) = x - NTF*r with NTF(z) = 1 - k (2 z^-1 - z^-2): (1 - z^-1)^2
-when k = 1. An overloaded conversion (code 0 or 255) writes zero (clr).
+with k the in-band EF coefficient and kp the part of it that acts on w(n-1) alone (the previous
+conversion's amplifier reset, seen on the top plates at the sampling instant: model/bench.py),
+so the output y = D_ideal(code) = x - NTF*r with NTF(z) = 1 - (2 k - kp) z^-1 + (k - kp) z^-2:
+(1 - z^-1)^2 when k = 1 and kp = 0; NTF(1) = 1 - k. An overloaded conversion (code 0 or 255)
+writes zero (clr).
 
 The search (architecture section 5) runs on k per trim code: one vote compares
 q + 2 (k - 1) S with the comparator's threshold (q the zero-find's baseline, within 1/8 LSB),
 four votes make a decision (a tie reads "gain high"), four decisions binary-search the largest
 code whose gain is not high, and a fifth at c + 1 with the level lowered by f2 (1/4 LSB, about
-half a step) rounds to the nearer code: 2 + 5 x 4 x 3 = 62 conversions.
+half a step) rounds to the nearer code: 2 + 5 x 4 x 3 = 62 conversions. The vote here reads the
+in-band k itself; the controller's votes read the calibration path with the step S, which
+differs from it by what efcoef (cal_agree_pct) and calib (k_swing_pct) print on transistors,
+and which this model does not carry.
 
 Noise (architecture section 6), each as an rms at the input:
   sampling kT/C        sqrt(2 kT Csamp) / Cdac                white, in band by 1/OSR
@@ -52,8 +58,9 @@ class Params:
     """One die at one corner. Capacitances in F, voltages in V."""
 
     def __init__(self, k_codes, wp, wn, c_dac, c_tot, c_in, c_x, c_f, c_ef, vn_amp, cmp_sigma,
-                 cmp_offset, gcm_ratio, temp_c, a2=0.0, a3=0.0, c_samp=None):
-        self.k_codes = list(k_codes)   # k at trim codes 0..15
+                 cmp_offset, gcm_ratio, temp_c, a2=0.0, a3=0.0, c_samp=None, kp_codes=None):
+        self.k_codes = list(k_codes)   # the in-band k at trim codes 0..15
+        self.kp_codes = list(kp_codes) if kp_codes else [0.0] * len(self.k_codes)  # its r(n-1) part
         self.wp, self.wn = list(wp), list(wn)   # bit capacitances b0..b7 then the dummy, a side
         self.c_dac, self.c_tot = c_dac, c_tot
         self.c_samp = c_dac if c_samp is None else c_samp   # the top plate's node at sampling
@@ -100,6 +107,11 @@ class Params:
         return VFS / 2 * s / (sum(wp) + sum(wn))
 
 
+def ntf(z1, k, kp=0.0):
+    """NTF at z^-1 = z1 for the in-band coefficient k and its r(n-1)-only part kp."""
+    return 1 - (2 * k - kp) * z1 + (k - kp) * z1 * z1
+
+
 def cm_root(a):
     """Largest |root| of z^2 - 2a z - a = 0 (the top plates' common-mode recursion)."""
     d = cmath.sqrt(a * a + a)
@@ -142,8 +154,9 @@ def search(p, rng, n_fire=4):
     return code, 62, cal_err
 
 
-def convert(x, p, k, rng, noise=True):
-    """Codes of the EF loop for input samples x (V, differential)."""
+def convert(x, p, k, rng, noise=True, kp=0.0):
+    """Codes of the EF loop for input samples x (V, differential), in-band coefficient k of
+    which kp acts on w(n-1) alone."""
     codes = []
     w1 = w2 = 0.0
     sn = p.sampling_noise() if noise else 0.0
@@ -153,7 +166,7 @@ def convert(x, p, k, rng, noise=True):
     levels = [p.dac(c) for c in range(2 ** NBITS)]
     for xn in x:
         xs = xn + p.a2 * xn * xn + p.a3 * xn ** 3 + (rng.gauss(0, sn) if sn else 0.0)
-        u = xs + k * (2 * w1 - w2)
+        u = xs + (2 * k - kp) * w1 - (k - kp) * w2
         code = 0
         for i in range(NBITS - 1, -1, -1):
             trial = code | (1 << i)
@@ -220,7 +233,7 @@ def inband_rms(white_rms, shaped=False):
     return white_rms * math.sqrt(acc / m / OSR)
 
 
-def budget(p, k):
+def budget(p, k, kp=0.0):
     """In-band rms of each source at the input (V), the architecture's section 6 by line."""
     b = {
         "sampling_ktc": inband_rms(p.sampling_noise()),
@@ -235,7 +248,7 @@ def budget(p, k):
     for i in range(m):
         w = math.pi * (i + 0.5) / m / OSR
         z1 = cmath.exp(-1j * w)
-        acc += abs(1 - k * (2 * z1 - z1 * z1)) ** 2
+        acc += abs(ntf(z1, k, kp)) ** 2
     b["quantisation"] = LSB / math.sqrt(12) * math.sqrt(acc / m / OSR)
     b["total"] = math.sqrt(sum(v * v for v in b.values()))
     return b

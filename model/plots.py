@@ -131,18 +131,21 @@ def main():
                     made, vlines=[(M.BAND, "625 kHz")]),
            os.path.join(outdir, "model_spectrum.png"), bench_dir(), made)
 
-    def ntf(kk):
+    kp = p.kp_codes[info["code"]]
+
+    def ntf(kk, kpp):
         out = []
         for i in range(400):
             f = 10 ** (3 + i * (math.log10(M.FS / 2) - 3) / 399)
             z1 = cmath.exp(-2j * math.pi * f / M.FS)
-            out.append((f, 20 * math.log10(max(abs(1 - kk * (2 * z1 - z1 * z1)), 1e-12))))
+            out.append((f, 20 * math.log10(max(abs(M.ntf(z1, kk, kpp)), 1e-12))))
         return out
 
-    made2 = (f"model/plots.py (make model): |1 - k (2 z^-1 - z^-2)|, corner {info['corner']}, "
-             f"seed {info['seed']}: trimmed k = {k:.4f} (code {info['code']})")
-    to_png(mvg_plot([(ntf(k), "#003366", f"k = {k:.4f} (trimmed)"), (ntf(1.0), "#999999", "k = 1"),
-                     (ntf(p.k_codes[0]), "#cc6600", f"k = {p.k_codes[0]:.4f} (code 0)")],
+    made2 = (f"model/plots.py (make model): |1 - (2k - kp) z^-1 + (k - kp) z^-2|, corner "
+             f"{info['corner']}, seed {info['seed']}: trimmed k = {k:.4f} (code {info['code']}), "
+             f"kp = {kp:.4f}")
+    to_png(mvg_plot([(ntf(k, kp), "#003366", f"k = {k:.4f} (trimmed)"), (ntf(1.0, 0.0), "#999999", "k = 1"),
+                     (ntf(p.k_codes[0], p.kp_codes[0]), "#cc6600", f"k = {p.k_codes[0]:.4f} (code 0)")],
                     (1e3, M.FS / 2), (-120, 20), "frequency (Hz)", "|NTF| (dB)",
                     "Noise transfer function of the EF loop", made2,
                     vlines=[(M.BAND, "625 kHz")]),
@@ -152,7 +155,7 @@ def main():
     rng = random.Random(info["seed"])
     sn = []
     for a in amps:
-        yy = [p.dac(c, ideal=True) for c in M.convert(M.tone(n, bench.TONE_BIN, a), p, k, rng)]
+        yy = [p.dac(c, ideal=True) for c in M.convert(M.tone(n, bench.TONE_BIN, a), p, k, rng, kp=kp)]
         sn.append((a, M.sndr_sfdr(yy, bench.TONE_BIN)[0]))
     made3 = (f"model/plots.py (make model): corner {info['corner']}, seed {info['seed']}, "
              f"N = {n}; peak SNDR {max(v for _, v in sn):.1f} dB")
@@ -177,7 +180,7 @@ def write_k_plot(outdir):
     # TRIM_RUN names the run that wrote the CSV (its caption); else the CSV's path stands
     made = (f"model/plots.py from the k table of {os.environ.get('TRIM_RUN') or path} "
             "(benches/trim.py on transistors); k - 1 at each trim code")
-    to_png(mvg_plot([(pts, "#003366", "k - 1 (1-LSB residues)"), ([(0, 0), (15, 0)], "#999999", "target")],
+    to_png(mvg_plot([(pts, "#003366", "in-band k - 1 (1-LSB residues)"), ([(0, 0), (15, 0)], "#999999", "target")],
                     (0, 15), (-10, 10), "trim code", "k - 1 (%)", "EF coefficient against trim code",
                     made, logx=False, xstep=1, ystep=2, marks=True),
            os.path.join(outdir, "trim_k.png"), bench_dir(), made)

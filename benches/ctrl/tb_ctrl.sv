@@ -36,7 +36,7 @@
 //      search_code_error row) for every die of the Monte Carlo group with no swing effect,
 //      with no cal_err when its best code is 2..13; dies beyond either end of the range must
 //      end at 0 or 15 with cal_err; cal_err only ever at 0 or 15.  Each Monte Carlo group (one
-//      DELTA each: none, and the calib bench's k_swing figure at each corner) prints its
+//      DELTA each: none, and a k_swing figure for each corner, the schematic's) prints its
 //      code-error counts, the dies on neither the best nor the next-best code, and the mean and
 //      worst gain error at 1 LSB; the groups with a swing effect count no failures (that error
 //      is the trim_swing row's, not the controller's).

@@ -4,11 +4,12 @@ A 10 MS/s second-order error-feedback (EF) noise-shaping SAR ADC for one I/Q bas
 a low-IF radio receiver, at transistor level on SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C):
 an 8-bit binary CDAC with bottom-plate sampling, a StrongARM comparator, a closed-loop dynamic
 residue amplifier with a 4-bit (15-unit thermometer) gain trim, and switched residue capacitors
-that feed back H_EF = 2 - z^-1 by charge sharing onto the CDAC's top plates, so that
-NTF = (1 - z^-1)^2 when the in-band EF coefficient k = G*Cef/Ctot*(1 + j) is 1 (j, about 1 to
-2%, is the share switches' channel charge that the residue carries into the amplifier). Its target is an SNDR of
-at least 62 dB in a 625 kHz band (OSR 8) for 1.6 Vpp differential full scale. The conversion
-controller is synthesisable SystemVerilog.
+that feed back H_EF = 2 - z^-1 by charge sharing onto the CDAC's top plates: with ka and kb the
+straight and crossed paths' coefficients (each about G*Cef/Ctot*(1 + j), j the share switches'
+channel charge, 1 to 2%), NTF = 1 - 2 ka z^-1 + kb z^-2, (1 - z^-1)^2 when the in-band EF
+coefficient k = 2 ka - kb is 1 and ka = kb. Its target is an SNDR of at least 62 dB in a 625 kHz
+band (OSR 8) for 1.6 Vpp differential full scale. The conversion controller is synthesisable
+SystemVerilog.
 
 Every block is transistors; the comparator and the residue amplifier are drawn (layout/core.py,
 gdstk) and every bench that uses them simulates the netlists extracted from their layout. The
@@ -48,25 +49,25 @@ CI run of 2026-12-21 12:28 to 13:37 (commit "The conversion's k with the share s
 ..."), with the comparator and the residue amplifier simulated from their extracted layout; the
 controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.py). The final
 clean-clone run (2026-12-21 13:37 to 14:54, exit 0, SIGNOFF OPEN) gave the same figures. The rows
-of the model and of efcoef (sndr, ef_agree, the stretch rows, model_k_agree and the model's own
-rows) are from `signoff sim` of those two benches at the five corners with the model's G read
-from a transient write (2026-12-22: efcoef 01:16..01:17, model 01:17..01:21). A run leaves
+of the k benches and the model are from `signoff sim` at the five corners with every k read as
+the in-band coefficient 2 ka - kb (2026-12-22: efcoef 02:16..02:19, calib 02:19..02:35, model
+03:14..03:19, kspread at tt 03:19..03:27). A run leaves
 its own table in `build/signoff/managedgainsar/spec/table.md`. docs/datasheet.md gathers the
 figures a user needs.
 
 | row (specification) | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| resamp_gain_trimmed | -1.5..1.5 % | | -0.001 | -1.03 | -1.15 | +0.31 | +0.15 | met |
+| resamp_gain_trimmed (in band) | -1.5..1.5 % | | +0.10 | +0.75 | +0.11 | +0.35 | +0.07 | met |
 | search_conversions | <= 64 | | 64 | 64 | 64 | 64 | 64 | met |
-| search_code_error | <= 1 step | | 0 | 1 | 1 | 0 | 0 | met |
+| search_code_error | <= 1 step | | 0 | 1 | 0 | 0 | 0 | met |
 | comp_delay, 3 mV | <= 2 ns | 0.950 | | 1.106 | 1.182 | | | met |
 | resamp_noise | <= 150 uV | 114.9 | 67.9 | 61.7 | 70.6 | 66.9 | 86.9 | met |
-| sndr (model, 8 samples, worst) | >= 62 dB | | 65.5 | 67.7 | 66.4 | 65.0 | 63.3 | met |
+| sndr (model, 8 samples, worst) | >= 62 dB | | 65.9 | 68.0 | 66.5 | 64.9 | 63.1 | met |
 | power (adc) | <= 500 uW | 264.9 | 303.9 | | | | | met |
-| ef_agree (the model bench's own k at code 8) | -2..2 % | | +0.13 | +0.66 | +0.40 | +0.08 | -0.01 | met |
-| gain_spread_untrimmed (k(8) - 1) | printed | +2.10 | +1.90 | -0.16 | -0.26 | +2.26 | +1.10 | printed |
-| sndr_stretch (worst sample) | >= 68 dB | | 65.5 | 67.7 | 66.4 | 65.0 | 63.3 | printed: missed on 32 of 40 |
-| sfdr_stretch (worst sample) | >= 75 dB | | 73.8 | 75.0 | 74.96 | 73.4 | 73.9 | printed: missed on 6 of 40 |
+| ef_agree (the model bench's own k at code 8) | -2..2 % | | +0.11 | +0.53 | +0.13 | +0.05 | +0.11 | met |
+| gain_spread_untrimmed (k(8) - 1, in band) | printed | | +2.04 | +1.67 | +1.05 | +2.31 | +1.03 | printed |
+| sndr_stretch (worst sample) | >= 68 dB | | 65.9 | 68.0 | 66.5 | 64.9 | 63.1 | printed: missed on 33 of 40 |
+| sfdr_stretch (worst sample) | >= 75 dB | | 74.8 | 74.9 | 75.1 | 73.8 | 73.5 | printed: missed on 7 of 40 |
 
 | project row | limit | schematic | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
@@ -80,17 +81,18 @@ figures a user needs.
 | resamp_overshoot | <= 5 % | | 0 | 0 | 0 | 0 | 0 | met |
 | resamp_pm, resamp_cmfb_pm | >= 60, 45 deg | | 96.5, 102.1 | 104.7, 113.2 | 98.6, 104.2 | 97.2, 105.4 | 97.7, 104.9 | met |
 | resamp_startup, resamp_lines | <= 2000 ns | | 100, 1394 | 128, 1460 | 100, 1575 | 100, 1283 | 100, 1376 | met |
-| trim_step (largest) | <= 1 % | 1.004 | 0.962 | 0.890 | 0.899 | 0.983 | 0.955 | met |
-| trim_monotonic (smallest step) | >= 0.5 % | | 0.946 | 0.861 | 0.874 | 0.960 | 0.945 | met |
-| trim_span | >= 14 % | 13.39 | 14.29 | 13.14 | 13.28 | 14.60 | 14.26 | open |
-| trim_swing (S against 1 LSB) | -0.3..0.3 % | -1.47 | -0.32 | +1.06 | -0.91 | -0.75 | -0.69 | open |
-| ef_paths_agree | -0.3..0.3 % | +0.02 | -0.04 | -0.21 | -0.36 | +0.04 | -0.02 | open |
+| trim_step (largest) | <= 1 % | | 0.979 | 0.942 | 0.994 | 0.983 | 0.971 | met |
+| trim_monotonic (smallest step) | >= 0.5 % | | 0.950 | 0.916 | 0.889 | 0.973 | 0.945 | met |
+| trim_span | >= 14 % | | 14.43 | 13.89 | 13.97 | 14.66 | 14.36 | open |
+| trim_swing (S against 1 LSB) | -0.3..0.3 % | | -0.08 | +0.57 | -0.15 | -0.54 | -0.13 | open |
+| ef_paths_agree (the search's reading against the in-band k) | -0.3..0.3 % | | -0.02 | -2.19 | -0.89 | -0.03 | +0.13 | open |
+| ef_path_ratio (ka/kb - 1, the two paths on their own) | printed | | -0.21 | +2.58 | +1.11 | -0.24 | -0.30 | printed |
 | comp_offset (3 sigma, 8 samples) | +-12 mV | | 8.0 | | | | | met |
 | resamp_offset_pair (sigma) | <= 4.5 mV | | 2.40 | | | | | met |
 | resamp_offset_in, _slot (3 sigma) | +-12, +-110 mV | | 17.4, 163 | | | | | open |
-| kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -5.53, +7.18 | | | | | met |
-| model_k_agree (efcoef: the model bench's own k at code 8) | -2..2 % | | +0.13 | +0.66 | +0.40 | +0.08 | -0.01 | met |
-| model_trim (8 samples) | +-1.5 % | | -1.09..+0.65 | -0.70..+0.69 | -1.30..+0.65 | -0.70..+0.51 | -1.12..+0.04 | met |
+| kspread_low, kspread_high (8 samples) | <= -0.5, >= +0.5 % | | -5.20, +7.50 | | | | | met |
+| model_k_agree (efcoef: the model bench's own k at code 8) | -2..2 % | | +0.11 | +0.53 | +0.13 | +0.05 | +0.11 | met |
+| model_trim (8 samples) | +-1.5 % | | -1.00..+0.74 | -0.67..+0.63 | -1.09..+0.68 | -0.64..+0.59 | -1.08..+0.09 | met |
 | model_cal_err, model_cm_root (8 samples, worst) | 0, <= 0.45 | | 0, 0.29 | 0, 0.29 | 0, 0.26 | 0, 0.34 | 0, 0.31 | met |
 | ctrl_failures, ctrl_search_conversions, ctrl_search_code_error | 0, <= 64, <= 1 | | 0, 64, 0 | | | | | met |
 | ctrl_flow: failures, DRC | 0, 0 | | 0, 0 | | | | | met |

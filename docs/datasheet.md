@@ -57,37 +57,49 @@ never enters the loop.
   cal_done and the conversion after it.
 
 The search on transistors (calib bench: the whole converter with the controller in d_cosim and
-the drawn comparator and amplifier, the clean-clone CI run of 2026-12-21 12:28..13:37 (commit "The conversion's k with the share switches' charge ...")):
+the drawn comparator and amplifier; `signoff sim ... calib` at the five corners, 2026-12-22
+02:19..02:35):
 
 | corner | searched code | best code | code error | conversions | cal_err | gain error after trim |
 |---|---|---|---|---|---|---|
-| tt | 6 | 6 | 0 | 64 | 0 | -0.001 % |
-| ss_cold | 7 | 8 | 1 | 64 | 0 | -1.03 % |
-| ss_hot | 7 | 8 | 1 | 64 | 0 | -1.15 % |
-| ff_cold | 6 | 6 | 0 | 64 | 0 | +0.31 % |
-| ff_hot | 7 | 7 | 0 | 64 | 0 | +0.15 % |
+| tt | 6 | 6 | 0 | 64 | 0 | +0.10 % |
+| ss_cold | 7 | 6 | 1 | 64 | 0 | +0.75 % |
+| ss_hot | 7 | 7 | 0 | 64 | 0 | +0.11 % |
+| ff_cold | 6 | 6 | 0 | 64 | 0 | +0.35 % |
+| ff_hot | 7 | 7 | 0 | 64 | 0 | +0.07 % |
 
-"Best" is the code whose conversion k (1-LSB residues) is nearest 1 in the k table that the
-calib bench runs beside the search. The conversion's k includes the share switches' charge j
-(1.1 % at ss, 1.9 % at tt, 2.0 % at ff): the residue the amplifier reads is (1 + j) times the one
-the comparator decided on (docs/notes.md). Trim steps 0.86..0.98 % over the corners, the span
-13.1..14.6 % (ss corners below the 14 % row: signoff/pending).
+The gain error is that of the in-band EF coefficient k = 2 ka - kb, which sets the NTF's zero at
+DC (ka, kb: the straight and crossed paths' coefficients), read on transistors with 1-LSB
+residues of one sign in the conversion's order (the k table that the calib bench runs beside
+the search); "best" is the code whose k is nearest 1 there. k carries everything the conversion
+does: the share switches' channel charge j (1.1 % at ss_cold, 1.3 % at ss_hot, 1.9 % at tt,
+2.0 % at ff: the residue the amplifier reads is (1 + j) times the one the comparator decided
+on) and, at ss, the previous conversion's amplifier reset seen on the sampled top plates
+(docs/notes.md). The search reads the calibration path, (ka_c + kb)/2 with the step S, which
+sits 2.2 % below the in-band k at ss_cold and 0.9 % at ss_hot (within 0.14 % at tt and ff:
+ef_paths_agree, open); it still ends within one step of the in-band best code at every corner.
+Trim steps 0.89..0.99 % over the corners, the span 13.9..14.7 % (the ss corners below the 14 %
+row: signoff/pending).
 
 ## Gains and offsets before and after trim
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| EF gain error before trim, k(8) - 1 | +1.90 % | -0.16 % | -0.26 % | +2.26 % | +1.10 % | CI (calib) |
-| EF gain error after trim | -0.001 % | -1.03 % | -1.15 % | +0.31 % | +0.15 % | CI (calib) |
-| k at trim code 0 and 15 (nominal) | 0.943, 1.086 | | | | | CI (calib, k table) |
-| amplifier gain G in place, code 8 | 9.32 | | | | | CI (calib, k table) |
+| EF gain error before trim, k(8) - 1 | +2.04 % | +1.67 % | +1.05 % | +2.31 % | +1.03 % | calib |
+| EF gain error after trim | +0.10 % | +0.75 % | +0.11 % | +0.35 % | +0.07 % | calib |
+| k at trim code 0 and 15 (nominal) | 0.943, 1.088 | 0.943, 1.082 | 0.936, 1.076 | 0.945, 1.091 | 0.934, 1.077 | calib (k table) |
+| amplifier gain G in place, code 8 | 9.37 | 9.14 | 9.16 | 9.53 | 9.43 | calib (k table) |
+| straight over crossed path, ka/kb - 1 | -0.21 % | +2.58 % | +1.11 % | -0.24 % | -0.30 % | efcoef |
 
-With mismatch (8 samples at tt, kspread on the extraction, CI): k(0) - 1 from -6.70 to -5.53 %,
-k(15) - 1 from +7.18 to +8.76 %, so k = 1 is inside the trim range on every sample there; at
-the other four corners (8 samples each, outside CI, 2026-12-21 15:18..15:30) one die of 32,
-ss_cold sample 8, has k(15) - 1 = -0.11 % (its trim range collapsed to 6.3 %), so k = 1 is out of
-its reach (open: kspread_corners on signoff/pending); the model's
-search on 40 draws (8 a corner) leaves -1.30..+0.69 % (model bench, below).
+k is the in-band coefficient throughout (calib: `signoff sim` at the five corners, 2026-12-22
+02:19..02:35; efcoef: 02:16..02:19). With mismatch (kspread on the extraction, 8 samples a
+corner, `signoff sim` at the five corners, 2026-12-22 03:19..03:27; CI runs tt): at tt k(0) - 1
+from -6.59 to -5.20 % and k(15) - 1 from +7.50 to +9.27 %; over all 40 samples k(0) - 1 is at
+most -4.99 % and k(15) - 1 at least +2.12 %, so k = 1 is inside the trim range on every sample.
+At ss_cold four dies of eight have a trim span of only 7.2..11.4 % (13.2..15.4 % elsewhere; on
+the narrowest the amplifier sits off its operating point: open, kspread_corners on
+signoff/pending). The model's search on 40 draws (8 a corner) leaves -1.09..+0.74 % (model
+bench, below).
 
 Offsets (8 mismatch samples at tt, CI): the comparator's input offset -6.6..+8.0 mV (3 sigma
 8.0 mV, within the search's +-12 mV); the amplifier's offset referred to the top plates
@@ -103,19 +115,19 @@ without entering the loop; the +1 dBFS burst of review L-4 is `make sim SEARCH=1
 From the model (model bench: its own short simulations of the blocks at each corner and mismatch
 sample, the extracted comparator and amplifier; -1 dBFS tone at 148.9 kHz, 625 kHz band, after
 the model's trim search; 8 samples a corner; `signoff sim ... model` at the five corners,
-2026-12-22 01:17..01:21):
+2026-12-22 03:14..03:19):
 
 | corner | SNDR min..max | SFDR min..max | trimmed code (8 draws) | k - 1 after trim |
 |---|---|---|---|---|
-| tt | 65.5..67.3 dB | 73.8..80.9 dB | 5..7 | -1.09..+0.65 % |
-| ss_cold | 67.7..69.5 dB | 75.0..82.3 dB | 6..11 | -0.70..+0.69 % |
-| ss_hot | 66.4..68.0 dB | 74.96..81.7 dB | 6..10 | -1.30..+0.65 % |
-| ff_cold | 65.0..66.5 dB | 73.4..80.1 dB | 5..8 | -0.70..+0.51 % |
-| ff_hot | 63.3..64.7 dB | 73.9..78.3 dB | 6..8 | -1.12..+0.04 % |
+| tt | 65.9..67.3 dB | 74.8..81.1 dB | 5..7 | -1.00..+0.74 % |
+| ss_cold | 68.0..69.2 dB | 74.9..82.0 dB | 4..9 | -0.67..+0.63 % |
+| ss_hot | 66.5..68.0 dB | 75.1..81.3 dB | 5..9 | -1.09..+0.68 % |
+| ff_cold | 64.9..66.5 dB | 73.8..80.6 dB | 5..7 | -0.64..+0.59 % |
+| ff_hot | 63.1..64.9 dB | 73.5..78.2 dB | 6..8 | -1.08..+0.09 % |
 
-The sndr row (>= 62 dB at the worst corner with mismatch) is met with 1.3 dB to spare at ff_hot;
-the stretch rows are printed: SNDR >= 68 dB is reached on 8 draws of 40 (7 at ss_cold, 1 at
-ss_hot), SFDR >= 75 dB on 34 of 40. The model's search ends within one code of its own best
+The sndr row (>= 62 dB at the worst corner with mismatch) is met with 1.1 dB to spare at ff_hot;
+the stretch rows are printed: SNDR >= 68 dB is reached on 7 draws of 40 (all at ss_cold), SFDR
+>= 75 dB on 33 of 40. The model's search ends within one code of its own best
 code on every draw, with no cal_err.
 
 ## Error budget
@@ -130,16 +142,20 @@ the table above):
 | amplifier input reset, 2 kT (Cin + Cx + Cf)/Cin^2 [B-5] | 204..206 | 149..150 | 185..186 | 223..226 | 276..279 |
 | slot kT/C | 20.9 | 16.0 | 19.9 | 21.4 | 26.5 |
 | comparator | 18.2 | 17.7 | 17.9 | 18.7 | 18.8 |
-| quantisation (shaped, after trim) | 38.5..46.9 | 40.2..47.1 | 37.6..46.9 | 40.2..46.2 | 38.3..43.8 |
+| quantisation (shaped, after trim) | 38.9..47.4 | 40.2..46.5 | 38.3..46.9 | 40.5..46.6 | 38.5..44.0 |
 | total | 226..227 | 170..174 | 208..210 | 244..247 | 301..303 |
 
 The amplifier's input reset dominates at every corner; the drawn amplifier's input node carries
-167 fF beside Cin and Cf (docs/notes.md, sndr_stretch). The model's k is G Cq/Ctot (1 + j), with
-G the amplifier's gain as a transient write leaves it on the slot: its AC gain in place times
-the write's factor, which carries the write switch's channel charge as the slot opens and the
-settling left then (+2.7 % at tt, -0.01 % at ss_cold, +0.4 % at ss_hot, +4.9 % at ff_cold, +4.4 %
-at ff_hot, nominal draw). At trim code 8 it agrees with the transistors' k within -0.01..+0.66 %
-over the corners (ef_agree and model_k_agree, efcoef, 2026-12-22 01:16..01:17).
+167 fF beside Cin and Cf (docs/notes.md, sndr_stretch). The model's in-band k is
+G Cq/Ctot (1 + j) for each path plus the previous conversion's amplifier reset seen on the
+sampled top plates, which acts on r(n-1) alone (+1.4 % of k at ss_cold, +0.6 % at ss_hot, under
+0.03 % at tt and ff, nominal draw); G is the amplifier's gain as a transient write leaves it on
+the slot: its AC gain in place times the write's factor, which carries the write switch's
+channel charge as the slot opens and the settling left then (+2.7 % at tt, -0.01 % at ss_cold,
++0.4 % at ss_hot, +4.9 % at ff_cold, +4.4 % at ff_hot). At trim code 8 it agrees with the
+transistors' in-band k within +0.05..+0.53 % over the corners (ef_agree and model_k_agree,
+efcoef, 2026-12-22 02:16..02:19). The model's vote reads the in-band k itself, not the
+calibration path at S that the transistors' search reads.
 
 ## Power by block
 
@@ -171,15 +187,18 @@ toggles a few times a frame.
 ![comparator layout](layout_mgs_comp.png) ![amplifier layout](layout_mgs_resamp.png)
 
 Spectrum, NTF and SNDR against amplitude: `make model` at tt (model/plots.py on the blocks'
-schematics, seed 1, 2026-12-22 01:23);
-k against trim code: the k table of the CI run (calib at tt), drawn by model/plots.py
-(TRIM_CSV); layouts: layout/plot.py.
+schematics, seed 1, 2026-12-22 03:29); k against trim code: the in-band k table of `signoff sim
+... calib` at tt (2026-12-22 02:19..02:35, extracted core), drawn by model/plots.py (TRIM_CSV);
+layouts: layout/plot.py.
 
 ## Limits not met
 
 signoff/pending lists every row not met, with its best figure and the attempts made; at the
-time of this datasheet: the trim span at the slow corners (13.1 %, 13.3 % against 14 %), the
-gain change at the search's step (trim_swing), the amplifier's settling into the slot at the
-slow corners, its power (239 uW against 220 uW) and its offsets, the DC error, the two EF paths'
-agreement at ss_hot, and the controller's setup slack at the slow library corner (-0.035 ns).
+time of this datasheet: the trim span at the slow corners (13.9 %, 14.0 % against 14 %), the
+gain change at the search's step (trim_swing, at ss_cold and ff_cold), the amplifier's settling
+into the slot at the slow corners, its power (239 uW against 220 uW) and its offsets, the DC
+error, the calibration path's reading against the in-band k at ss (ef_paths_agree, -2.2 % at
+ss_cold), the narrow trim span of some mismatched dies at ss_cold (kspread_corners), and the
+controller's setup slack at the slow library corner (-0.035 ns); one planted fault, the Cef
+shortfall, no longer fails the model's trim row (a listed miss; the same slip fails model_cal_err).
 The second channel (I/Q) is later work.

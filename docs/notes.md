@@ -388,6 +388,51 @@ cause, its fix):
   pair of writes after the reset period read 1% low at ss (the amplifier not yet at its
   periodic state), so a warm-up pair comes first; reltol 3e-4 with KLU gave the gains within
   0.03% of 1e-4.
+- **The k benches read k with residues of opposite sign, and so not the in-band coefficient.**
+  With ka and kb the straight and crossed paths' coefficients, NTF(z) = 1 - 2 ka z^-1 +
+  kb z^-2 and the coefficient that sets the zero at DC is 2 ka - kb; kmeas wrote +d into one
+  slot and -d into the other and read (2 ka + kb)/3, the coefficient at fs/2. Shown first by
+  the printed row ef_path_ratio (efcoef reads each path on its own in the conversion's order,
+  `signoff sim ... efcoef` at the five corners, 2026-12-22 02:13..02:16): ka/kb - 1 = +2.54%
+  at ss_cold and +1.09% at ss_hot (-0.21..-0.31% at tt and ff), and 2 ka - kb - 1 = +2.65% at
+  ss_cold against the benches' +0.04%. The old groups also shared the older slot straight (in
+  conversion it is the newer one), wrote into slots that still held an earlier write in their
+  unshared units, and read k from the share's step, which leaves out the top plates' level at
+  the sampling instant. Fix (benches/lib/kmeas.py): a group is the conversion's order twice,
+  with +d and with -d: three write frames with the same kick (the third slot, the crossed
+  slot, the straight slot), each with its own cleared slot's three units on the top plates
+  until c9 as in conversion (so j is carried as the conversion carries it, and each unit
+  starts its write at the plates' level), then the share, which clears every slot; k is read
+  from the top plates at c9, what the comparator decides on. calib (best code, gain errors),
+  trim, kspread and efcoef read it; the calibration path (ef_cal) is read as the search reads
+  it, +d and -d into two slots. In band at code 8 (efcoef, 02:16..02:19): +2.04% tt, +1.67%
+  ss_cold, +1.05% ss_hot, +2.30% ff_cold, +1.01% ff_hot; the opposite-sign reading gave
+  +1.93, +0.04, +0.09, +2.21, +1.09%. The searched codes (calib at the five corners,
+  02:19..02:35) are the in-band best at tt, ss_hot, ff_cold and ff_hot and one step above it
+  at ss_cold (code 7: +0.75%; best 6: -0.18%): every binding row holds in band, so the
+  circuit is unchanged.
+- **A kick line that moved during a write disturbed it at the slow corners.** With residues of
+  one sign in successive frames, the slot written last before a share read 2.3% less gain than
+  the two before it at ss_cold (scratch groups of kmeas frames, 2026-12-22 01:36).
+  Cause: Frames set a kick line's pre-kick level at c12, while the amplifier writes its slot;
+  the step reaches the top plates, which the top reset holds with R_top Ctot = 1.09 kohm x
+  2.3 pF, about 2.5 ns at ss_cold, and the amplifier reads them through Cin until chg opens.
+  The old opposite-sign groups never moved a line during a write. Fix: the level is set 1 ns
+  after chg opens (benches/lib/mgs.py): the second and third writes then read the same gain
+  within 0.02% (01:39..01:42; the first, after a frame of the other sign, 0.5% lower: what the
+  amplifier keeps of its previous output, which the group's first write makes the same sign
+  as the others, as in band).
+- **The previous conversion's amplifier reset reaches the sampled top plates at ss.** The top
+  plates' level at the sampling instant follows the amplifier's output of the conversion before
+  (+0.0023 V/V at ss_cold: writes of +33 and -33 mV left +0.09 and -0.06 mV on the plates,
+  scratch deck 2026-12-22 01:30): the amplifier resets at c15 fall, 3.1 ns before the top reset opens at
+  c0 rise, and the reset's step reaches the plates through Cin and Cf while the top reset
+  holds them with its ~2.5 ns time constant at ss_cold (0.46 ns at tt). The level acts on
+  r(n-1) alone, like a part of the straight path: the model carries it (model/bench.py,
+  p_pre from two writes each followed by an empty frame; its share of k at code 8 is +1.37%
+  ss_cold, +0.59% ss_hot, under 0.03% at tt and ff: efcoef, 02:16..02:19), and the model's
+  in-band k then agrees with the transistors' within +0.05..+0.53% at the five corners
+  (ef_agree). Not changed in the circuit: no binding row misses with it (above).
 
 ## Decisions that change the plan
 
@@ -502,11 +547,19 @@ of the unit current, smaller series switches (ampb drives ~0.25 pF, ~8 uW). Open
    at ff) is not placed yet; a fix would cancel the EF path's offset (for instance through the
    fine units that the zero-find already drives).
 
-**ef_paths_agree (+-0.3%).** -0.32% at ss_hot (CI run, Cef 66), -0.369% with Cef 69
-(`signoff sim ... efcoef --corner ss_hot`, 2026-12-21 07:00); the schematic's was within 0.02%.
-Reading: the slot keeps ~1.3% of its previous content where the amplifier settles worst
-(resamp_settling at ss_hot), and the two paths weight the slots' histories differently; it
-follows resamp_settling. Open.
+**ef_paths_agree (+-0.3%).** Read as the search reads the calibration path ((ka_c + kb)/2, +d
+and -d into two slots) against the in-band coefficient 2 ka - kb: -2.19% at ss_cold, -0.89% at
+ss_hot, within 0.14% at tt and ff (`signoff sim ... efcoef`, 2026-12-22 02:16..02:19). At ss
+the straight path exceeds the crossed one (ka/kb - 1 = +2.58% ss_cold, +1.11% ss_hot) and the
+previous conversion's amplifier reset adds to the straight path (above), so a reading with
+residues of opposite sign sits below the in-band coefficient. The search reads this path with
+the step S and still ends within one step of the in-band best code at every corner
+(search_code_error; gain error after trim +0.07..+0.75%, calib 02:19..02:35). Earlier
+readings, with both paths read with residues of opposite sign: -0.32% at ss_hot (CI run,
+Cef 66), -0.369% with Cef 69 (`signoff sim ... efcoef --corner ss_hot`, 2026-12-21 07:00).
+Open: one reading of each kind; the ways left are a calibration path that reads 2 ka - kb
+(a vote whose residues are of one sign, which the comparator's offset would then not cancel)
+or switches that make ka = kb at ss.
 
 **sndr_stretch (SNDR >= 68 dB from the model, every corner with mismatch).** Measured, not yet
 attacked: 64.0..69.5 dB over the five corners (two samples each, signoff sim model,
@@ -648,6 +701,14 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   PASS; the converter SIGNOFF OPEN, every failing row and the fault efcaps_cef_short (a listed
   miss) on signoff/pending, the fault efcaps_cef_short_calerr caught; the same figures as the
   seventh run.
+- The k benches and the model with every k read as the in-band coefficient 2 ka - kb
+  (`signoff sim` at the five corners, 2026-12-22: efcoef 02:16..02:19, calib 02:19..02:35 with
+  the search and the k table side by side, model 03:14..03:19, kspread with 8 samples at each
+  corner 03:19..03:27; `make model` at tt with the k table's CSV for the plots, 03:29): the
+  searched codes 6, 7, 7, 6, 7 (as every run since the sixth) are the in-band best at tt,
+  ss_hot, ff_cold, ff_hot and one above it at ss_cold; gain errors after trim +0.10, +0.75,
+  +0.11, +0.35, +0.07%; ef_agree +0.11, +0.53, +0.13, +0.05, +0.11%; the model's sndr 63.1 dB
+  worst (ff_hot); README.md's table and docs/datasheet.md come from these runs.
 
 ## Wall times [B-4]
 
