@@ -101,12 +101,15 @@ the narrowest the amplifier sits off its operating point: open, kspread_corners 
 signoff/pending). The model's search on 40 draws (8 a corner) leaves -1.09..+0.74 % (model
 bench, below).
 
-Offsets (8 mismatch samples at tt, CI): the comparator's input offset -6.6..+8.0 mV (3 sigma
-8.0 mV, within the search's +-12 mV); the amplifier's offset referred to the top plates
--17.4..+13.9 mV (3 sigma 17.4 mV against a 12 mV budget: open) and at its slot 3 sigma 163 mV
-(open). The EF loop's error feedback cancels a static offset of the slot only to first order;
-the converter's mean code error at a DC input is 0.05..0.30 LSB over the corners (adc, CI; the
-0.1 LSB row is open, signoff/pending). The input's no-overload range: a conversion that ends at
+Offsets at tt: the comparator's input offset has a sigma of 4.9 mV over 30 mismatch samples of
+its schematic (3 sigma 14.7 mV, beyond the 12 mV that the comp_offset row's budget allots the
+comparator; the run that gave it is not recorded in docs/notes.md); the CI runs' 8 samples of the
+extracted comparator read -6.6..+8.0 mV (3 sigma 8.0 mV: eight samples read sigma low). The
+amplifier's offset referred to the top plates -17.4..+13.9 mV over the CI runs' 8 samples (3 sigma
+17.4 mV against a 12 mV budget: open) and at its slot 3 sigma 163 mV (open). The EF loop's error
+feedback cancels a static offset of the slot only to first order; the converter's mean code
+error at a DC input is 0.05..0.30 LSB over the corners (adc, CI; the 0.1 LSB row is open,
+signoff/pending). The input's no-overload range: a conversion that ends at
 code 0 or 255 writes zero into its slot (overload clear), so an input beyond full scale clips
 without entering the loop; the +1 dBFS burst of review L-4 is `make sim SEARCH=1`.
 
