@@ -13,7 +13,8 @@ conversions are alike, and the coefficient that sets the NTF's zero at DC is k =
 conversion's in-band EF coefficient, the k that the trim must bring to 1. Everything the
 conversion does enters it: the share switches' channel charge (j, below), what the amplifier
 keeps of its previous output, and the previous conversion's amplifier reset seen on the top
-plates at the sampling instant through a top reset that is slow at ss_cold (+2% of k there).
+plates at the sampling instant through a top reset that is slow at ss_cold (+1.4% of k there,
+the model bench's pre_pct).
 
 A group (add_group) runs the conversion's order twice, once with residues of +d and once with
 -d, so that every fixed offset cancels:
