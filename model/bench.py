@@ -13,11 +13,11 @@ extractions apply; from make, a header for CORNER/VDD/TEMP and the leaf files):
           state, noiseless 1e8 DC paths on the floating nodes, AC at 1 MHz, no KLU): the
           closed-loop gain in place G_ac at each of the 16 trim codes, the common-mode gain Gcm
           [O-1], the capacitance of the amplifier's input node xp with its outputs held (Cin +
-          Cx + Cf, for the reset noise [B-5]) and the top plate's coupling to it (the current into xp held,
-          per volt on the plate: Cin with its wiring to the plate), and the .noise at code 8
-          integrated from 100 kHz to 100 GHz and divided by G_ac (the resamp_noise figure). A DC
-          feedback path (1e9 from each output to its input node) keeps a mismatched amplifier
-          out of the rails at DC.
+          Cx + Cf, for the reset noise [B-5]) and the top plate's coupling to it (the current
+          into xp held, per volt on the plate: Cin with its wiring to the plate), and the .noise
+          at code 8 integrated from 100 kHz to 100 GHz and divided by G_ac (the resamp_noise
+          figure). A DC feedback path (1e9 from each output to its input node) keeps a
+          mismatched amplifier out of the rails at DC.
   rtop    mgs_core with the top reset closed: the top-reset switch's on-resistance (AC).
   write   mgs_resamp writing a slot of mgs_efcaps through the converter's frame (transient),
           its inputs held at a residue of +-1 LSB at the top plates (LSB Cdac/Ctot) and stepped
@@ -50,9 +50,9 @@ worst of the corners' .noise estimates in docs/notes.md (comparator first cut: 1
 283 uV at the top plates, at every corner. Its share of the budget is shaped and small.
 
 Then the in-band k(code) = G(code) Cq/Ctot (1 + j) + the previous reset's term (k_table; efcoef
-judges its k at code 8 against the transistors' in the ef_agree row), mgs_model.search (the vote logic) for the trimmed code,
-and mgs_model.convert with a -1 dBFS coherent tone (N = 4096, bin 61: 148.9 kHz, so that
-HD2 and HD3 fall in the band), seeded from $SIGNOFF_SEED.
+judges its k at code 8 against the transistors' in the ef_agree row), mgs_model.search (the vote
+logic) for the trimmed code, and mgs_model.convert with a -1 dBFS coherent tone (N = 4096,
+bin 61: 148.9 kHz, so that HD2 and HD3 fall in the band), seeded from $SIGNOFF_SEED.
 
 Prints (name = number): sndr_db, sfdr_db, the budget in uV (bud_*), k_trim, trim_code,
 trim_err_pct (100 (k_trim - 1)), cal_err, best_code (the smallest |k - 1| of the model's k per
@@ -546,9 +546,9 @@ def k_table(s, times=None):
     volt of the previous conversion's amplifier output (its reset at c15 fall reaches the top
     plates through Cin and Cf while the top reset holds them, slowly at ss_cold); that level is
     on the plate's node outside the three shared units, weight 1 - 3 Cq/Ctot after the share. So
-    the loop feeds back (2 k_path + k_pre) r(n-1) - k_path r(n-2), and k is its in-band sum. The model bench uses it for its loop and its search; the
-    efcoef bench judges its k at code 8 against the transistors' (the ef_agree row). `times`
-    (a dict) collects each run's seconds."""
+    the loop feeds back (2 k_path + k_pre) r(n-1) - k_path r(n-2), and k is its in-band sum.
+    The model bench uses it for its loop and its search; the efcoef bench judges its k at code 8
+    against the transistors' (the ef_agree row). `times` (a dict) collects each run's seconds."""
     times = {} if times is None else times
     t = time.time()
     wp, wn = cdac_weights(s.run(cdac_deck(s), "cdac"))
