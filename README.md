@@ -51,7 +51,8 @@ controller's flow rows are from its run of 2026-12-21 13:19 (benches/ctrl_flow.p
 clean-clone run (2026-12-21 13:37 to 14:54, exit 0, SIGNOFF OPEN) gave the same figures. The rows
 of the k benches and the model are from `signoff sim` at the five corners with every k read as
 the in-band coefficient 2 ka - kb (2026-12-22: efcoef 02:16..02:19, calib 02:19..02:35, model
-03:14..03:19, kspread at tt 03:19..03:27). A run leaves
+03:14..03:19, kspread at tt 03:19..03:27); the clean-clone CI run of 2026-12-22 03:29 to 04:13
+(exit 0, SIGNOFF OPEN) gave the same figures. A run leaves
 its own table in `build/signoff/managedgainsar/spec/table.md`. docs/datasheet.md gathers the
 figures a user needs.
 

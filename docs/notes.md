@@ -709,6 +709,14 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   ss_hot, ff_cold, ff_hot and one above it at ss_cold; gain errors after trim +0.10, +0.75,
   +0.11, +0.35, +0.07%; ef_agree +0.11, +0.53, +0.13, +0.05, +0.11%; the model's sndr 63.1 dB
   worst (ff_hot); README.md's table and docs/datasheet.md come from these runs.
+- The ninth clean-clone CI run (commit "Every k bench and the model read the in-band EF
+  coefficient 2 ka - kb", 2026-12-22 03:29 to 04:13, `make test` 2609 s): exit 0; mgs_comp and
+  mgs_resamp SIGNOFF PASS; the converter SIGNOFF OPEN, every failing row and the listed miss
+  efcaps_cef_short on signoff/pending, the other four faults caught. Every figure of the
+  `signoff sim` runs of 02:16..03:27 came out the same (searched codes 6, 7, 7, 6, 7; in-band
+  gain errors after trim +0.10, +0.75, +0.11, +0.35, +0.07%; ef_agree +0.05..+0.53%; sndr
+  63.1 dB worst). The fault efcaps_cef_short's model now leaves k(15) at 0.988..1.000 at tt and
+  the trimmed k at -1.18..-0.04%, cal_err on four of eight draws.
 
 ## Wall times [B-4]
 
@@ -798,3 +806,13 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   resamp_startup 11, resamp 10, efcoef 8, kspread 8, resamp_offset 5, the flow 5, the rest 3)
   and its faults' to 13; calib's jobs run two ngspice processes each for most of their time.
   No CPU time was read: the core minutes stated are estimates from the job-minutes.
+- The ninth clean-clone CI run (2026-12-22 03:29 to 04:13) took 2610 s, 43.5 minutes, with no
+  other simulation beside it: within the 45-minute bar, over the 30-minute aim. Its CPU time,
+  read with the shell's `times` around `.ci/run`: 291.8 minutes user and 4.7 minutes system,
+  about 297 core-minutes. Its jobs' wall times add up to 280 minutes (calib 103, model 69, adc
+  40, efcoef 21, kspread 12, resamp_startup 11, resamp 10, resamp_offset 6, the flow 5, the
+  rest 2) and its faults took 450 s. Against the eighth run: the k table's groups are eight
+  frames where they were six (the in-band reading), efcoef reads the calibration path and the
+  two paths as well, and the model's core deck has four more frames. On a machine with fewer
+  cores the wall time grows about as 297 core-minutes over the cores given, with calib's five
+  corners (12..17 minutes each, two processes) as the floor.
