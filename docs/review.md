@@ -19,7 +19,7 @@ signoff/pending under a key with no colon). Figures name the run that made them 
 | L-5 trim steps and end of range | 15 thermometer units of 1 Cu, cal_err at an end | `calib` rows trim_step, trim_monotonic, trim_span at every corner; cal_err in the search (RTL bench, transistors, the model's 40 draws); `make long` for 200 draws a corner | steps 0.89..0.99% (met), span 13.9..14.7% (open at ss, pending); cal_err 0 on transistors at every corner and on the model's 40 draws (calib 2026-12-22 02:19..02:35, model 03:14..03:19); `make long` built, its 200-draw records not run yet (long_runs) |
 | B-1 amplifier gain, headroom, power | telescopic cascode, dynamic bias, SC CMFB | `resamp` rows (gain at tt and all corners, gain at 0.24 V/side, settling, power at tt), `adc.power_uw` | held on the schematic: A0 60.0..63.3 dB, 55.0..62.1 dB at 0.24 V a side, settling 0.002..0.38% at 30 ns, 210 uW at tt; converter 264.9 uW at tt (second full run) |
 | B-3 trim step and Gt move with capacitor corners | every capacitor in k an integer array of Cu | `capratio` rows cap_units and cap_ratio at the nominal (tt), high (ss) and low (ff) capacitor corners; `calib` step and span at every corner | held: 31 arrays, all unit arrays, ratio error under 0.0005% while Cu moves from 1.98 fF (ff) to 3.46 fF (ss); the steps' spread over corners comes from elsewhere (trim_step met, trim_span open) |
-| B-4 CI run time | k at 16 codes in one short transient; transistor search once per corner | calib runs the search and the k table (one transient, 16 codes) side by side; wall times and core minutes in docs/notes.md | open: with the search at five corners the clean-clone CI takes longer than 45 minutes on 8 cores (docs/notes.md, wall times) |
+| B-4 CI run time | k at 16 codes in one short transient; transistor search once per corner | calib runs the search and the k table (one transient, 16 codes) side by side; wall times and core minutes in docs/notes.md | held on this machine, narrowly: the ninth clean-clone CI run took 43.5 minutes on 8 cores, about 297 core-minutes (2026-12-22 03:29..04:13), over the 30-minute aim (docs/notes.md, wall times) |
 | B-5 input-reset noise formula | kT(Cin+Cx+Cf)/Cin^2 at the top plate | the model's error budget (`model` bench: bud_amp_reset_uv, 2 kT (Cin + Cx + Cf)/Cin^2 for the two half circuits, Cin and Cx from the amplifier's input node in place) | built: 149..279 uV in band over the five corners with mismatch, the largest term at every corner (CI run of 2026-12-21 12:28..13:37); sndr met, sndr_stretch printed as missed |
 | R-1 no rounding in the search | fifth decision at c+1 with the f2 shift | the search's fifth decision tests c + 1 with the baseline one count lower (rtl/mgs_ctrl.sv); the `ctrl` bench's behavioural loop; the fault ctrl_round_base (tests/faults/ctrl_round_base.patch: the baseline unchanged) must fail ctrl_failures | held: the fault is caught; code error 0 or 1 on transistors |
 | L-3 CDAC mismatch law | combined library's sigma, 2.8% sensitivity case | the `model` bench reads each bit's capacitance, both sides, from the sample's own draw; `make long` (200 draws a corner and the 2.8% law) | the combined library's law held in the model (worst DAC step 0.025..0.099 LSB over 40 draws, CI run of 2026-12-21 12:28..13:37); the 2.8% case and the 200 draws are `make long`'s, not run yet (long_runs) |
@@ -48,7 +48,7 @@ that holds each one now. Figures name their runs (docs/notes.md, "Runs").
 | finding | what it guards | test or run in the project | status |
 |---|---|---|---|
 | F-1 mismatch of `m=` arrays is one unit's | every matched array draws the array's mismatch | every array in spice/ written `m=N mult=N` (MOS and MIM); the merged extraction of the drawn amplifier carries `mult` with `m`; mismatch rows (samples = 8): comp_offset, resamp_offset_in, resamp_offset_slot, and the amplifier's offset against the Pelgrom estimate of its pair | held: the arrays draw their own mismatch; the core's offset sigma 2.40 mV is 1.06x the Pelgrom estimate of its pair (2.27 mV); comp_offset 3 sigma 8.0 mV (met); the amplifier's in-place offsets 17.4 mV and 163 mV (3 sigma) miss their rows: the pair's own random offset, open (pending) (CI run of 2026-12-21 08:32..09:14) |
-| F-2 the whole converter cannot run at five corners inside CI | adc rows at every corner, CI within 45 minutes on 8 cores | `adc` runs at all five corners in CI (21 conversions from power-up, 20 judged: at least as strict as the first cut's 56 judged from conversion 8, since every valid conversion is judged); KLU in the converter's and the k benches' transients; the CI wall time and core minutes in docs/notes.md | adc at all five corners in CI: held; the 45 minutes: open since the search on transistors joined CI (the clean-clone run of 2026-12-21 12:28..13:40 took 72 minutes with other load beside it, its jobs 513 minutes; docs/notes.md, wall times); dc_error misses at three corners (0.2..0.3 LSB), open (pending) |
+| F-2 the whole converter cannot run at five corners inside CI | adc rows at every corner, CI within 45 minutes on 8 cores | `adc` runs at all five corners in CI (21 conversions from power-up, 20 judged: at least as strict as the first cut's 56 judged from conversion 8, since every valid conversion is judged); KLU in the converter's and the k benches' transients; the CI wall time and core minutes in docs/notes.md | adc at all five corners in CI: held; the 45 minutes: held narrowly on this machine (the ninth clean-clone run of 2026-12-22 took 43.5 minutes on 8 cores; docs/notes.md, wall times); dc_error misses at three corners (0.2..0.3 LSB), open (pending) |
 | F-3 stability and start-up are not shown | phase margins of the differential and CMFB loops, step overshoot, bias start-up | `resamp_loop` rows resamp_pm, resamp_cmfb_pm; `resamp` row resamp_overshoot; `resamp_startup` row resamp_startup (fast and slow supply ramps, every bias line from zero), all at every corner | held: phase margins 96.5..104.7 deg (differential) and 102.1..113.2 deg (CMFB), overshoot 0, bias up in 100..128 ns and every line within 2% in 1283..1575 ns (CI run of 2026-12-21 08:32..09:14) |
 | F-4 model and transistors agree on k only at the limit | ef_agree with margin | efcoef judges the model bench's own k at code 8 (model/bench.py k_table: Ctot and a Cef unit's node from the share state with the top plates held at the conversion's operating point, G from a transient write) against the transistors' k: rows ef_agree and model_k_agree | held: +0.05..+0.53% at the five corners, in band (efcoef, 2026-12-22 02:16..02:19) |
 | F-5 benches repeat the core's wiring and a block's sizes | one source for the core's wiring and for Cef | benches/lib/kmeas.py (calib, efcoef) instantiates one mgs_core with held controls; resamp and resamp_noise load the amplifier with mgs_efcaps itself; the model bench measures the top reset's on-resistance for its write run | held: one instance of mgs_core in the k benches; mgs_efcaps itself loads the amplifier's benches; the top reset's resistance is read by an AC run (254 ohm at tt, 1.09 kohm at ss_cold) |
