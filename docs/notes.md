@@ -717,6 +717,9 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   gain errors after trim +0.10, +0.75, +0.11, +0.35, +0.07%; ef_agree +0.05..+0.53%; sndr
   63.1 dB worst). The fault efcaps_cef_short's model now leaves k(15) at 0.988..1.000 at tt and
   the trimmed k at -1.18..-0.04%, cal_err on four of eight draws.
+- The tenth clean-clone CI run (commit "Review table: B-4 and F-2 from the ninth clean-clone
+  CI run ...", 2026-12-22 04:24 to 04:58, `make test` 1998 s): exit 0; mgs_comp and mgs_resamp
+  SIGNOFF PASS; the converter SIGNOFF OPEN as in the ninth run, with the same figures.
 
 ## Wall times [B-4]
 
@@ -816,3 +819,8 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   two paths as well, and the model's core deck has four more frames. On a machine with fewer
   cores the wall time grows about as 297 core-minutes over the cores given, with calib's five
   corners (12..17 minutes each, two processes) as the floor.
+- The tenth clean-clone CI run (2026-12-22 04:24 to 04:58, the same benches as the ninth, no
+  other simulation beside it) took 1999 s, 33.3 minutes; its CPU time read the same way: 217.9
+  minutes user and 4.0 minutes system, about 222 core-minutes. Two runs of the same benches on
+  this machine thus took 33 and 44 minutes (222 and 297 core-minutes): the machine's own speed
+  varies by about a third, so the 45-minute bar holds with little margin.
