@@ -75,7 +75,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, HERE)
 from mgs import Frames, Setup, fail, values  # noqa: E402
-from kmeas import KICKS, add_jump, deck as k_deck, frame_rows, jump_of  # noqa: E402
+from kmeas import (KICKS, add_jump, deck as k_deck, frame_rows, jump_of,  # noqa: E402
+                   share_frame, write_frame)
 import mgs_model as M  # noqa: E402
 
 F_AC = 1e6
@@ -418,8 +419,8 @@ def write_deck(s, r, r_top):
     plan = [(CODE_MID, False)] + [(c, True) for c in W_CODES]
     pairs = []
     for code, read in plan:
-        a = fr.add(write=0, tc=code, sa=[0], sc=[0])      # +r (even frames)
-        b = fr.add(write=0, tc=code, sa=[0], sc=[0])      # -r (odd frames)
+        a = write_frame(fr, code, 0)      # +r (even frames)
+        b = write_frame(fr, code, 0)      # -r (odd frames)
         if read:
             pairs.append((code, a, b))
     fr_lines, t_end = fr.pwl()
@@ -581,8 +582,8 @@ def k_table(s, times=None):
     # plates until c9, as in conversion), each followed by a frame that only clears the slots
     pre_idx = []
     for kick in KICKS["lsb"]:
-        pre_idx.append(fr.add(write=0, sa=[0], sc=[0], tc=CODE_MID, kick=kick))
-        pre_idx.append(fr.add(clear=[0, 1, 2], tc=CODE_MID))
+        pre_idx.append(write_frame(fr, CODE_MID, 0, kick))
+        pre_idx.append(share_frame(fr, CODE_MID))
     jmp = add_jump(fr, CODE_MID)
     rows = frame_rows(s.run(k_deck(s, fr, "model: the share switches' charge, the previous reset"),
                             "jump"), len(fr.frames))

@@ -53,21 +53,21 @@ KICKS = {
 }
 
 
-def _write(fr, code, slot, kick):
+def write_frame(fr, code, slot, kick=None):
     """A write frame as in conversion: the slot's three (cleared) units on the top plates from c0
-    fall to c9 rise, the kick at c1 fall, the amplifier writes the slot at c10..c15."""
-    return fr.add(write=slot, sa=[slot], sc=[slot], tc=code, kick=kick)
+    fall to c9 rise, the kick (if any) at c1 fall, the amplifier writes the slot at c10..c15."""
+    return fr.add(write=slot, sa=[slot], sc=[slot], tc=code, kick=kick or {})
 
 
-def _share(fr, code, **switches):
+def share_frame(fr, code, **switches):
     """A share frame: the given units on the top plates from c0 fall to c9 rise, no kick, every
     slot cleared at c10..c15."""
     return fr.add(tc=code, clear=[0, 1, 2], **switches)
 
 
 def _half(fr, code, kz, ka, kb):
-    return [_write(fr, code, 2, kz), _write(fr, code, 1, ka), _write(fr, code, 0, kb),
-            _share(fr, code, sa=[0], sb=[1])]
+    return [write_frame(fr, code, 2, kz), write_frame(fr, code, 1, ka),
+            write_frame(fr, code, 0, kb), share_frame(fr, code, sa=[0], sb=[1])]
 
 
 def add_group(fr, code, kind="lsb"):
@@ -81,7 +81,8 @@ def add_cal(fr, code):
     p, m = KICKS["lsb"]
     idx = []
     for x, z in ((p, m), (m, p)):
-        idx += [_write(fr, code, 0, x), _write(fr, code, 1, z), _share(fr, code, sc=[0, 2], sb=[1])]
+        idx += [write_frame(fr, code, 0, x), write_frame(fr, code, 1, z),
+                share_frame(fr, code, sc=[0, 2], sb=[1])]
     return idx
 
 

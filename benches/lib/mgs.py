@@ -151,8 +151,9 @@ class Frames:
     frame's write has ended (chg opens at c15 rise), while the top plates are still held at vcm,
     the step happens at c1 fall (the first bit cycle's fall). A line that moved during a write
     would disturb it: the top reset holds the plates with a time constant of about 2 ns at
-    ss_cold, and the amplifier reads the plates through Cin until chg opens. The trim code changes at the previous frame's c15 fall, while the
-    amplifier is in reset and the top plates are still held. A reset period of one frame with
+    ss_cold, and the amplifier reads the plates through Cin until chg opens. The trim code
+    changes at the previous frame's c15 fall, while the amplifier is in reset and the top plates
+    are still held. A reset period of one frame with
     every slot cleared comes first.
     """
 
