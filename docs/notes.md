@@ -720,6 +720,11 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
 - The tenth clean-clone CI run (commit "Review table: B-4 and F-2 from the ninth clean-clone
   CI run ...", 2026-12-22 04:24 to 04:58, `make test` 1998 s): exit 0; mgs_comp and mgs_resamp
   SIGNOFF PASS; the converter SIGNOFF OPEN as in the ninth run, with the same figures.
+- The eleventh clean-clone CI run (commit "kmeas: write_frame and share_frame ...",
+  2026-12-22 05:06 to 05:43, `make test` 2187 s): exit 0; SIGNOFF PASS for the drawn blocks,
+  SIGNOFF OPEN for the converter; every figure in its values table equal to the tenth run's
+  (the refactor changed no deck; `signoff sim` of model and efcoef at tt before it, 2026-12-22
+  05:02..05:05, had given the same).
 
 ## Wall times [B-4]
 
@@ -824,3 +829,5 @@ the frame (the DAC's 1.0 ns before the comparator fires is the other half).
   minutes user and 4.0 minutes system, about 222 core-minutes. Two runs of the same benches on
   this machine thus took 33 and 44 minutes (222 and 297 core-minutes): the machine's own speed
   varies by about a third, so the 45-minute bar holds with little margin.
+- The eleventh clean-clone CI run (2026-12-22 05:06 to 05:43, no other simulation beside it)
+  took 2187 s, 36.5 minutes: 233.2 minutes user and 4.3 minutes system, about 238 core-minutes.
